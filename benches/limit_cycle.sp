@@ -1,0 +1,32 @@
+limit_cycle: zero-input limit cycle, supply power and offset
+* ------------------------------------------------------------------------------
+* limit_cycle.sp    Zero-input limit cycle of the whole loop
+* ------------------------------------------------------------------------------
+
+.include spice/cleduty.spice
+.include benches/fixture.spice
+
+* ==============================================================================
+* Circuit
+* ==============================================================================
+
+XDUT inp inn vcm vrefp vrefn iref test_en pwm vdd 0 cleduty
+XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
+XIN inp inn 0 bench_input_dc vin=0
+
+* supply ramps over 200 ns so the loop starts as it does on the chip
+VDD vdd 0 pwl(0 0 200n {vdd})
+
+* ==============================================================================
+* Run
+* ==============================================================================
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pwm) v(xdut.xloop.xdac.swp) i(vdd)
+tran 0.1n 4u
+wrdata pwm.txt v(pwm) v(xdut.xloop.xdac.swp) i(vdd)
+.endc
+.end

@@ -1,0 +1,38 @@
+linearity: duty against DC input from -0.3 to 0.3 V
+* ------------------------------------------------------------------------------
+* linearity.sp    Duty-cycle transfer at five DC inputs
+* ------------------------------------------------------------------------------
+
+.include spice/cleduty.spice
+.include benches/fixture.spice
+
+* ==============================================================================
+* Circuit
+* ==============================================================================
+
+.param vin=0
+XDUT inp inn vcm vrefp vrefn iref test_en pwm vdd 0 cleduty
+XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
+XIN inp inn 0 bench_input_dc vin={vin}
+VDD vdd 0 pwl(0 0 200n {vdd})
+
+* ==============================================================================
+* Five inputs, one record each
+* ==============================================================================
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(pwm)
+let index = 0
+foreach level -0.3 -0.15 0 0.15 0.3
+  alterparam vin = $level
+  reset
+  tran 0.1n 3u
+  set outfile = pwm_{$&index}.txt
+  wrdata $outfile v(pwm)
+  let index = index + 1
+end
+.endc
+.end

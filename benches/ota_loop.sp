@@ -1,0 +1,223 @@
+ota_loop: OTA differential and common-mode loop gain in the integrator
+* ------------------------------------------------------------------------------
+* ota_loop.sp    OTA loop gain in the integrator, both loops
+* ------------------------------------------------------------------------------
+*
+* The loop is held with pwm low: the DAC puts vrefp on the p side, the input
+* sits at the full scale that cancels it, and a 1 GH inductor with a
+* vocm - vcm level shift across each C sets the operating point. Both loops
+* are broken between the OTA drains and the integrator outputs, where the CMFB
+* also senses, by Middlebrook double injection.
+*
+* The sweep starts at 10 kHz. Below about 1 kHz the loop gain is under 1,
+* because C is open and the inductor path only closes the loop near DC, so the
+* margin is taken at the upper 0 dB crossing.
+
+.include spice/cleduty.spice
+.include benches/fixture.spice
+
+* ==============================================================================
+* Integrator, held with pwm low
+* ==============================================================================
+
+XINT inp inn vcm vrefp vrefn iref test_en pwm pwmb vgp vgn drvp drvn outp outn vdd 0 cleduty_loop
+XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
+VDD  vdd 0 {vdd}
+
+* pwm low puts vrefp on the p side, so -0.5 V at the input cancels it
+VINP inp_src 0 {vcm-0.25}
+RINP inp_src inp 100
+VINN inn_src 0 {vcm+0.25}
+RINN inn_src inn 100
+
+* bench-only DC paths across C
+LDCP outn    shift_p 1g
+VDCP shift_p vgp     {vrefp-vcm}
+LDCN outp    shift_n 1g
+VDCN shift_n vgn     {vrefp-vcm}
+
+* Operating point guess and a longer Newton run. Without them Newton fails and
+* gmin stepping, which ignores nodesets, can land on the comparator's balanced
+* point with pwm and pwmb both low. The latch nodes x and y are the
+* comparator's own names; op_ok below catches a guess that no longer fits.
+.option itl1=500
+.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.3} v(xint.xcmp.y)={vdd-0.8}
+.nodeset v(outp)={vcm+0.25} v(outn)={vcm+0.25} v(drvp)={vcm+0.25} v(drvn)={vcm+0.25} v(vgp)={vcm} v(vgn)={vcm}
+.nodeset v(xint.xota.stage1p)={vdd-0.65} v(xint.xota.stage1n)={vdd-0.65} v(xint.xota.loadgate)={vdd-0.9} v(xint.xota.tail)=0.33
+
+* ==============================================================================
+* Loop probes
+* ==============================================================================
+
+* series voltage from the drains to the integrator outputs, shunt current
+* into the integrator outputs; the control block sets the AC magnitudes
+VPROBEP outp drvp dc 0 ac 0
+VPROBEN outn drvn dc 0 ac 0
+IPROBEP 0    outp dc 0 ac 0
+IPROBEN 0    outn dc 0 ac 0
+
+* ==============================================================================
+* Runs
+* ==============================================================================
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+
+op
+
+let offset_p = 1000*abs(v(outp)-v(vrefp))
+let offset_n = 1000*abs(v(outn)-v(vrefp))
+let out_offset_mv = offset_p
+if offset_n gt offset_p
+  let out_offset_mv = offset_n
+end
+let pwm_held = (v(pwm) lt 0.1*v(vdd)) and (v(pwmb) gt 0.9*v(vdd))
+let op_ok = pwm_held and (out_offset_mv le 10)
+echo "out_offset_mv = $&out_offset_mv"
+echo "pwm_held = $&pwm_held"
+echo "op_ok = $&op_ok"
+
+* drain-source margin over vdsat of every OTA device
+let margin_xm1  = 1000*(abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xm2  = 1000*(abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xmt  = 1000*(abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xm3  = 1000*(abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm4  = 1000*(abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm5  = 1000*(abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm6  = 1000*(abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm7  = 1000*(abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xm8  = 1000*(abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xma1 = 1000*(abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xma2 = 1000*(abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmb1 = 1000*(abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmb2 = 1000*(abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmta = 1000*(abs(@m.xint.xota.xmta.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmta.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmtb = 1000*(abs(@m.xint.xota.xmtb.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmtb.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmd1 = 1000*(abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmd2 = 1000*(abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+echo "margin_xm1_mv = $&margin_xm1"
+echo "margin_xm2_mv = $&margin_xm2"
+echo "margin_xmt_mv = $&margin_xmt"
+echo "margin_xm3_mv = $&margin_xm3"
+echo "margin_xm4_mv = $&margin_xm4"
+echo "margin_xm5_mv = $&margin_xm5"
+echo "margin_xm6_mv = $&margin_xm6"
+echo "margin_xm7_mv = $&margin_xm7"
+echo "margin_xm8_mv = $&margin_xm8"
+echo "margin_xma1_mv = $&margin_xma1"
+echo "margin_xma2_mv = $&margin_xma2"
+echo "margin_xmb1_mv = $&margin_xmb1"
+echo "margin_xmb2_mv = $&margin_xmb2"
+echo "margin_xmta_mv = $&margin_xmta"
+echo "margin_xmtb_mv = $&margin_xmtb"
+echo "margin_xmd1_mv = $&margin_xmd1"
+echo "margin_xmd2_mv = $&margin_xmd2"
+let margins = vector(17)
+let margins[0]  = margin_xm1
+let margins[1]  = margin_xm2
+let margins[2]  = margin_xmt
+let margins[3]  = margin_xm3
+let margins[4]  = margin_xm4
+let margins[5]  = margin_xm5
+let margins[6]  = margin_xm6
+let margins[7]  = margin_xm7
+let margins[8]  = margin_xm8
+let margins[9]  = margin_xma1
+let margins[10] = margin_xma2
+let margins[11] = margin_xmb1
+let margins[12] = margin_xmb2
+let margins[13] = margin_xmta
+let margins[14] = margin_xmtb
+let margins[15] = margin_xmd1
+let margins[16] = margin_xmd2
+let margin_mv = vecmin(margins)
+echo "margin_mv = $&margin_mv"
+
+* OTA supply current, the sum of its devices on vdd
+let ota_supply_ua = abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = 1e6*ota_supply_ua
+echo "ota_supply_ua = $&ota_supply_ua"
+
+* ------------------------------------------------------------------------------
+* Four injections: DM voltage, DM current, CM voltage, CM current
+* ------------------------------------------------------------------------------
+
+alter @VPROBEP[acmag] = 1
+alter @VPROBEN[acmag] = -1
+ac dec 40 10k 1g
+alter @VPROBEP[acmag] = 0
+alter @VPROBEN[acmag] = 0
+
+alter @IPROBEP[acmag] = 1
+alter @IPROBEN[acmag] = -1
+ac dec 40 10k 1g
+
+alter @IPROBEN[acmag] = 1
+ac dec 40 10k 1g
+alter @IPROBEP[acmag] = 0
+alter @IPROBEN[acmag] = 0
+
+alter @VPROBEP[acmag] = 1
+alter @VPROBEN[acmag] = 1
+ac dec 40 10k 1g
+
+* ------------------------------------------------------------------------------
+* Loop gains, T > 0 for negative feedback
+* ------------------------------------------------------------------------------
+
+* Tv from the voltage runs, Ti from the drain-side current of the current
+* runs, combined as T = (Tv Ti - 1) / (Tv + Ti + 2)
+let tv_dm = -(ac1.v(drvp)-ac1.v(drvn))/(ac1.v(outp)-ac1.v(outn))
+let idrive_dm = -(ac2.i(VPROBEP)-ac2.i(VPROBEN))
+let ti_dm = -idrive_dm/(idrive_dm+2)
+let t_dm = (tv_dm*ti_dm-1)/(tv_dm+ti_dm+2)
+
+let tv_cm = -(ac4.v(drvp)+ac4.v(drvn))/(ac4.v(outp)+ac4.v(outn))
+let idrive_cm = -(ac3.i(VPROBEP)+ac3.i(VPROBEN))
+let ti_cm = -idrive_cm/(idrive_cm+2)
+let t_cm = (tv_cm*ti_cm-1)/(tv_cm+ti_cm+2)
+
+let gain_dm = db(t_dm)
+let phase_dm = 180/pi*cph(t_dm)
+let gain_cm = db(t_cm)
+let phase_cm = 180/pi*cph(t_cm)
+
+meas ac ugf_dm when gain_dm=0 fall=last
+meas ac crossing_phase_dm find phase_dm when gain_dm=0 fall=last
+meas ac ugf_cm when gain_cm=0 fall=last
+meas ac crossing_phase_cm find phase_cm when gain_cm=0 fall=last
+meas ac low_gain_dm_db find gain_dm at=10k
+
+let pm_deg_deck = 180+crossing_phase_dm
+let cm_pm_deg_deck = 180+crossing_phase_cm
+let ugf_mhz_deck = ugf_dm/1e6
+let cm_ugf_mhz_deck = ugf_cm/1e6
+echo "pm_deg_deck = $&pm_deg_deck"
+echo "cm_pm_deg_deck = $&cm_pm_deg_deck"
+echo "ugf_mhz_deck = $&ugf_mhz_deck"
+echo "cm_ugf_mhz_deck = $&cm_ugf_mhz_deck"
+
+* the loop files are written only from a good operating point, so that the
+* margin figures are missing rather than wrong when the outputs are off vocm
+if op1.op_ok
+  let t_re = real(t_dm)
+  let t_im = imag(t_dm)
+  wrdata loop_dm.txt t_re t_im
+  let t_re = real(t_cm)
+  let t_im = imag(t_cm)
+  wrdata loop_cm.txt t_re t_im
+end
+.endc
+
+.end

@@ -1,0 +1,140 @@
+# ------------------------------------------------------------------------------
+# test_noise.py    Noise integration and folding against closed forms
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+F_LOW      = 1e3
+F_HIGH     = 500e3
+F_LC       = 3.5e6
+RC         = 2.3e-7
+IMAGES     = 6                      # the records end at IMAGES x 2 F_LC
+INTEGRATOR = 50e-9                  # V/rtHz
+COMPARATOR = 30e-9                  # V/rtHz
+
+# Integral of (2 pi f RC)^2 over the band
+SHAPED_BAND = (2 * np.pi * RC) ** 2 * (F_HIGH ** 3 - F_LOW ** 3) / 3
+
+
+def frequencies(stop=IMAGES * 2 * F_LC, start=100.0):
+    return np.geomspace(start, stop, 61)
+
+
+def write_set(records, folder, comparator=None, integrator_stop=IMAGES * 2 * F_LC,
+              comparator_stop=IMAGES * 2 * F_LC, gain_start=100.0):
+    frequency = frequencies(integrator_stop)
+    records.write(folder / "noise_int.txt",
+                  {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, INTEGRATOR)})
+    frequency = frequencies(start=gain_start)
+    records.write(folder / "gain_int.txt",
+                  {"frequency": frequency, "gain_mag": 1 / (2 * np.pi * frequency * RC)})
+    frequency = frequencies(comparator_stop)
+    density = np.full_like(frequency, COMPARATOR) if comparator is None else comparator(frequency)
+    records.write(folder / "noise_cmp.txt", {"frequency": frequency, "inoise_spectrum": density})
+
+
+def arguments(f_high=F_HIGH):
+    return ["--integrator", "noise_int.txt", "--gain", "gain_int.txt",
+            "--comparator", "noise_cmp.txt", "--f-low", F_LOW, "--f-high", f_high,
+            "--rc", RC, "--f-lc", F_LC]
+
+
+def test_white_densities(records, command, run_folder):
+    write_set(records, run_folder)
+    result = command("noise", arguments())
+    assert result.code == 0, result.err
+    figures = result.figures
+
+    # Integrator noise over a gain of 1/(2 pi f RC)
+    vn_int = INTEGRATOR * np.sqrt(SHAPED_BAND)
+    assert figures["vn_int_uvrms"] == pytest.approx(vn_int * 1e6, rel=1e-5)
+
+    # Comparator noise folds 2 IMAGES times, the integrator's above f-lc once less
+    unfolded = COMPARATOR ** 2 * SHAPED_BAND
+    folded = (2 * IMAGES * COMPARATOR ** 2 + (2 * IMAGES - 1) * INTEGRATOR ** 2) * SHAPED_BAND
+    assert figures["vn_cmp_unfolded_uvrms"] == pytest.approx(np.sqrt(unfolded) * 1e6, rel=1e-5)
+    assert figures["vn_cmp_uvrms"] == pytest.approx(np.sqrt(folded) * 1e6, rel=1e-5)
+    assert figures["vn_uvrms"] == pytest.approx(np.sqrt(vn_int ** 2 + folded) * 1e6, rel=1e-5)
+
+
+def test_flicker_density_unfolded(records, command, run_folder):
+    # A 1/f power density is straight in log-log, so the coarse record is exact
+    corner = 1e6
+    write_set(records, run_folder,
+              comparator=lambda frequency: COMPARATOR * np.sqrt(corner / frequency))
+    result = command("noise", arguments())
+    assert result.code == 0, result.err
+    expected = COMPARATOR ** 2 * corner * (2 * np.pi * RC) ** 2 * (F_HIGH ** 2 - F_LOW ** 2) / 2
+    assert result.figures["vn_cmp_unfolded_uvrms"] == pytest.approx(np.sqrt(expected) * 1e6,
+                                                                    rel=1e-5)
+
+
+def test_narrow_band(records, command, run_folder):
+    write_set(records, run_folder)
+    result = command("noise", arguments(f_high=250e3))
+    assert result.code == 0, result.err
+    band = (2 * np.pi * RC) ** 2 * (250e3 ** 3 - F_LOW ** 3) / 3
+    assert result.figures["vn_int_uvrms"] == pytest.approx(INTEGRATOR * np.sqrt(band) * 1e6,
+                                                           rel=1e-5)
+
+
+# ==============================================================================
+# Coverage and settings
+# ==============================================================================
+
+@pytest.mark.parametrize("short, message", [
+    ({"comparator_stop": 30e6}, "noise_cmp.txt: covers"),
+    ({"integrator_stop": 400e3}, "noise_int.txt: covers"),
+    ({"gain_start": 2e3}, "gain_int.txt: covers"),
+])
+def test_short_record_fails(records, command, run_folder, short, message):
+    write_set(records, run_folder, **short)
+    result = command("noise", arguments())
+    assert result.code == 1
+    assert message in result.err
+
+
+def test_band_past_limit_cycle_fails(records, command, run_folder):
+    write_set(records, run_folder)
+    result = command("noise", arguments(f_high=4e6))
+    assert result.code == 1
+    assert "below the limit-cycle frequency" in result.err
+
+
+def test_zero_density_fails(records, command, run_folder):
+    write_set(records, run_folder, comparator=lambda frequency: np.where(frequency > 1e7, 0, 1e-8))
+    result = command("noise", arguments())
+    assert result.code == 1
+    assert "must be positive" in result.err
+
+
+# ==============================================================================
+# Broken inputs
+# ==============================================================================
+
+@pytest.mark.parametrize("name", ["noise_int.txt", "gain_int.txt", "noise_cmp.txt"])
+def test_missing_file_fails(records, command, run_folder, name):
+    write_set(records, run_folder)
+    (run_folder / name).unlink()
+    result = command("noise", arguments())
+    assert result.code == 1
+    assert f"{name}: no such file" in result.err
+
+
+def test_garbled_row_fails(records, command, run_folder):
+    write_set(records, run_folder)
+    path = run_folder / "gain_int.txt"
+    lines = path.read_text().splitlines()
+    lines[7] += " 1.0"
+    path.write_text("\n".join(lines) + "\n")
+    result = command("noise", arguments())
+    assert result.code == 1
+    assert "line 8 has 3 fields" in result.err
+
+
+def test_missing_column_fails(records, command, run_folder):
+    write_set(records, run_folder)
+    result = command("noise", arguments() + ["--comparator-column", "onoise_spectrum"])
+    assert result.code == 1
+    assert "no column 'onoise_spectrum'" in result.err
