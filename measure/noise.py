@@ -25,17 +25,22 @@ def arguments(argv):
     options.add_argument("--gain", required=True,
                          help="integrator |differential output / differential input|")
     options.add_argument("--comparator", required=True,
-                         help="comparator input-referred noise density, V/rtHz")
+                         help="comparator noise at its latch and referred to its input, V/rtHz")
     options.add_argument("--f-low", type=positive, required=True, help="band start, Hz")
     options.add_argument("--f-high", type=positive, required=True, help="band end, Hz")
-    options.add_argument("--rc", type=positive, required=True,
-                         help="integrator time constant Rin C at the corner, s")
+    time_constant = options.add_mutually_exclusive_group(required=True)
+    time_constant.add_argument("--rc", type=positive,
+                               help="integrator time constant Rin C at the corner, s")
+    time_constant.add_argument("--rc-at", type=positive,
+                               help="take Rin C from the integrator gain 1/(2 pi f RC) "
+                                    "at this frequency, Hz")
     options.add_argument("--f-lc", type=positive, required=True,
                          help="limit-cycle frequency; trip-level noise is sampled at "
                               "twice this rate, Hz")
     options.add_argument("--integrator-column", default="onoise_spectrum")
     options.add_argument("--gain-column", default="gain_mag")
     options.add_argument("--comparator-column", default="inoise_spectrum")
+    options.add_argument("--comparator-output-column", default="onoise_spectrum")
     return options.parse_args(argv)
 
 
@@ -86,18 +91,39 @@ def main(argv):
     reach = REACH * f_lc
     integrator = load(settings.dir, settings.integrator, settings.integrator_column, low, reach)
     comparator = load(settings.dir, settings.comparator, settings.comparator_column, low, reach)
+    latch = load(settings.dir, settings.comparator, settings.comparator_output_column, low, reach)
     gain = load(settings.dir, settings.gain, settings.gain_column, low, high)
 
+    # Time constant, given or from the integrator's own gain at this corner
+    if settings.rc is not None:
+        rc = settings.rc
+    else:
+        if not low <= settings.rc_at <= high:
+            raise MeasureError("--rc-at must lie inside the band")
+        at = np.array([settings.rc_at])
+        rc = float(1 / (2 * np.pi * settings.rc_at * np.sqrt(gain(at)[0])))
+
     grid = np.geomspace(low, high, GRID_POINTS)
-    shaping = (2 * np.pi * grid * settings.rc) ** 2
+    shaping = (2 * np.pi * grid * rc) ** 2
+
+    # The comparator passes trip-level noise only within its own bandwidth, so
+    # every density at its input is weighted by its gain against the gain at f-low
+    reference = latch(np.array([low]))[0] / comparator(np.array([low]))[0]
+
+    def weight(frequency):
+        result = np.zeros_like(frequency)
+        inside = comparator(frequency) > 0
+        result[inside] = latch(frequency[inside]) / comparator(frequency[inside]) / reference
+        return result
 
     # Integrator noise referred to the input through its own gain
     vn_int = np.sqrt(trapezoid(grid, integrator(grid) / gain(grid)))
 
     # Trip-level noise: the comparator's own, plus the integrator's above f-lc,
-    # sampled at every edge and folded into the band
+    # sampled at every edge and folded into the band. The integrator's part
+    # below f-lc is signal-band noise already counted above.
     def trip_level(frequency):
-        return comparator(frequency) + integrator(frequency, above=f_lc)
+        return (comparator(frequency) + integrator(frequency, above=f_lc)) * weight(frequency)
 
     rate = 2 * f_lc
     last = int(np.ceil(max(comparator.high, integrator.high) / rate))
@@ -110,6 +136,7 @@ def main(argv):
     vn_cmp_unfolded = np.sqrt(trapezoid(grid, comparator(grid) * shaping))
 
     return [
+        ("rc_ns", rc * 1e9),
         ("vn_int_uvrms", vn_int * 1e6),
         ("vn_cmp_uvrms", vn_cmp * 1e6),
         ("vn_cmp_unfolded_uvrms", vn_cmp_unfolded * 1e6),

@@ -12,6 +12,7 @@ RC         = 2.3e-7
 IMAGES     = 6                      # the records end at IMAGES x 2 F_LC
 INTEGRATOR = 50e-9                  # V/rtHz
 COMPARATOR = 30e-9                  # V/rtHz
+LATCH_GAIN = 7.0                    # comparator gain to its latch nodes
 
 # Integral of (2 pi f RC)^2 over the band
 SHAPED_BAND = (2 * np.pi * RC) ** 2 * (F_HIGH ** 3 - F_LOW ** 3) / 3
@@ -22,16 +23,19 @@ def frequencies(stop=IMAGES * 2 * F_LC, start=100.0):
 
 
 def write_set(records, folder, comparator=None, integrator_stop=IMAGES * 2 * F_LC,
-              comparator_stop=IMAGES * 2 * F_LC, gain_start=100.0):
+              comparator_stop=IMAGES * 2 * F_LC, gain_start=100.0, latch_gain=None,
+              comparator_frequency=None):
     frequency = frequencies(integrator_stop)
     records.write(folder / "noise_int.txt",
                   {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, INTEGRATOR)})
     frequency = frequencies(start=gain_start)
     records.write(folder / "gain_int.txt",
                   {"frequency": frequency, "gain_mag": 1 / (2 * np.pi * frequency * RC)})
-    frequency = frequencies(comparator_stop)
+    frequency = frequencies(comparator_stop) if comparator_frequency is None else comparator_frequency
     density = np.full_like(frequency, COMPARATOR) if comparator is None else comparator(frequency)
-    records.write(folder / "noise_cmp.txt", {"frequency": frequency, "inoise_spectrum": density})
+    gain = np.full_like(frequency, LATCH_GAIN) if latch_gain is None else latch_gain(frequency)
+    records.write(folder / "noise_cmp.txt", {"frequency": frequency, "inoise_spectrum": density,
+                                             "onoise_spectrum": density * gain})
 
 
 def arguments(f_high=F_HIGH):
@@ -56,6 +60,42 @@ def test_white_densities(records, command, run_folder):
     assert figures["vn_cmp_unfolded_uvrms"] == pytest.approx(np.sqrt(unfolded) * 1e6, rel=1e-5)
     assert figures["vn_cmp_uvrms"] == pytest.approx(np.sqrt(folded) * 1e6, rel=1e-5)
     assert figures["vn_uvrms"] == pytest.approx(np.sqrt(vn_int ** 2 + folded) * 1e6, rel=1e-5)
+
+
+def test_comparator_bandwidth_limits_folding(records, command, run_folder):
+    # The latch gain drops by 1e6 just above two sampling rates, so only the
+    # images below that edge fold: four of the comparator, three of the integrator
+    edge = 2 * 2 * F_LC
+    below = np.geomspace(100.0, edge, 41)
+    frequency = np.concatenate([below, [edge * (1 + 1e-12)], np.geomspace(edge * 1.01, 12 * F_LC, 20)])
+    write_set(records, run_folder, comparator_frequency=frequency,
+              latch_gain=lambda f: np.where(f <= edge, LATCH_GAIN, LATCH_GAIN * 1e-6))
+    result = command("noise", arguments())
+    assert result.code == 0, result.err
+    folded = (4 * COMPARATOR ** 2 + 3 * INTEGRATOR ** 2) * SHAPED_BAND
+    assert result.figures["vn_cmp_uvrms"] == pytest.approx(np.sqrt(folded) * 1e6, rel=1e-4)
+
+
+def test_time_constant_from_gain(records, command, run_folder):
+    write_set(records, run_folder)
+    given = command("noise", arguments()).figures
+    options = arguments()
+    at = options.index("--rc")
+    options[at:at + 2] = ["--rc-at", 100e3]
+    taken = command("noise", options)
+    assert taken.code == 0, taken.err
+    assert taken.figures["rc_ns"] == pytest.approx(RC * 1e9, rel=1e-6)
+    assert taken.figures["vn_cmp_uvrms"] == pytest.approx(given["vn_cmp_uvrms"], rel=1e-6)
+
+
+def test_time_constant_outside_band_fails(records, command, run_folder):
+    write_set(records, run_folder)
+    options = arguments()
+    at = options.index("--rc")
+    options[at:at + 2] = ["--rc-at", 2e6]
+    result = command("noise", options)
+    assert result.code == 1
+    assert "--rc-at must lie inside the band" in result.err
 
 
 def test_flicker_density_unfolded(records, command, run_folder):
@@ -135,6 +175,6 @@ def test_garbled_row_fails(records, command, run_folder):
 
 def test_missing_column_fails(records, command, run_folder):
     write_set(records, run_folder)
-    result = command("noise", arguments() + ["--comparator-column", "onoise_spectrum"])
+    result = command("noise", arguments() + ["--comparator-output-column", "onoise_total"])
     assert result.code == 1
-    assert "no column 'onoise_spectrum'" in result.err
+    assert "no column 'onoise_total'" in result.err
