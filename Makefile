@@ -12,7 +12,7 @@ CORNER  ?= tt
 # ==============================================================================
 
 run:
-	signoff sim signoff/cleduty.toml limit_cycle --corner $(CORNER)
+	signoff sim signoff/cleduty.toml limit_cycle --corner $(CORNER) --samples 0
 	signoff sim signoff/cleduty.toml linearity --corner $(CORNER)
 
 # ==============================================================================

@@ -78,3 +78,55 @@ A finding marked pending has no covering run yet, and its item stands in
      - minor
      - The table uses the ss_hot RC.
      - ``noise`` at four corners
+
+2 Cases from a second reading
+=============================
+
+A second reading of the plan and the specification, without simulation, raised
+the four cases below. Each was checked with the shortest run that could show
+it, and the table gives the outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Comparator noise is sampled at every edge, twice per limit cycle, so
+       its noise above the limit-cycle frequency folds into the band. The plan
+       integrated it only to 500 kHz.
+     - major
+     - measure.noise folds the trip-level noise (the comparator's own and the
+       integrator's above the limit-cycle frequency) at twice 3.5 MHz, the
+       lowest frequency the specification allows, weighted by the comparator's
+       own bandwidth, then shapes it by 2 pi f RC. The row now fails, and the
+       design is being rebudgeted (design notes 6.2).
+     - ``noise`` at four corners; input_noise stands in ``signoff/pending``
+   * - R2
+     - If the test switch does not short the input, the test-mode registers
+       still agree with the same pwm sampled on the same clock, so the
+       testmode row passes.
+     - major
+     - The test-mode bench takes the duty from exact pwm edge times and fails
+       unless it lies within 1% of 50% with the source at +0.3 V.
+     - pending: ``testmode`` bench (item testmode_duty)
+   * - R3
+     - A bias generator resting in its low-current state after a slow ramp
+       settles at once to its own wrong value and passes a start-up row that
+       compares it with itself.
+     - major
+     - The bias generator alone after a 100 us ramp is compared with the
+       comparator tail current of the running loop in the same deck, and the
+       bench fails if it never comes within 5%.
+     - ``startup`` (measure.startup)
+   * - R4
+     - The replica loop that sets the comparator's tail is a feedback
+       amplifier with no stability bench.
+     - major
+     - A loop probe in the replica loop, loaded by the comparator's tail, and
+       a project row of at least 55 degrees at every corner.
+     - ``replica_loop`` and row replica_phase_margin

@@ -1,0 +1,64 @@
+startup: whole loop after a 1 us supply ramp, bias generator alone after 100 us
+* ------------------------------------------------------------------------------
+* startup.sp    Start-up from fast and slow supply ramps
+* ------------------------------------------------------------------------------
+*
+* Two circuits share the deck and each runs with the other's supply held at
+* zero. The bias generator alone is judged against the comparator tail current
+* of the running loop, so a replica loop resting in a wrong state fails even
+* when it has settled.
+
+.include spice/cleduty.spice
+.include benches/fixture.spice
+
+.param loop_on = 1
+.param bias_on = 0
+
+* ==============================================================================
+* Whole loop, 1 us ramp
+* ==============================================================================
+
+XDUT inp inn vcm vrefp vrefn iref test_en pwm vdd 0 cleduty
+XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
+XIN inp inn 0 bench_input_dc vin=0
+VDD vdd 0 pwl(0 0 1u {vdd*loop_on})
+
+* ==============================================================================
+* Bias generator alone, 100 us ramp
+* ==============================================================================
+
+XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvdd 0 cleduty_bias
+XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
+VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
+
+* the comparator is the bias generator's load, held on its low branch
+XBCMP bcinp bcinn bpwm bpwmb bbias_cmp bvdd 0 cleduty_comparator
+XBDAC bpwm bpwmb bvrefp bvrefn bvcm bvcm bvdd 0 cleduty_dac
+VBCINP bcinp 0 {vrefp-0.1}
+VBCINN bcinn 0 {vrefp+0.1}
+* the OTA's bias input is two L=2 mirror gates, about 0.2 pF with wiring
+CBOTA bbias_ota 0 0.2p
+
+* ==============================================================================
+* Runs
+* ==============================================================================
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+save v(pwm) @m.xdut.xloop.xcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+tran 0.1n 8u
+let i_cmp_tail = @m.xdut.xloop.xcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_loop.txt i_cmp_tail v(pwm)
+
+alterparam loop_on = 0
+alterparam bias_on = 1
+reset
+save @m.xbcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+tran 10n 110u
+let i_cmp_tail = @m.xbcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+wrdata startup_bias.txt i_cmp_tail
+.endc
+.end

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plots.py    Datasheet plots from the typical-corner bench records
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.edges import periods
+from measure.table import read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+LEVELS = (-0.3, -0.15, 0.0, 0.15, 0.3)
+
+
+def record(bench, name):
+    path = RUNS / f"cleduty.sim.{bench}" / "spec" / bench / "tt" / name
+    if not path.exists():
+        sys.exit(f"plots: {path} is missing; run 'make run' first")
+    return read_table(path)
+
+
+# ==============================================================================
+# Limit cycle at zero input
+# ==============================================================================
+
+def limit_cycle():
+    data = record("limit_cycle", "pwm.txt")
+    time = data["time"]
+    shown = (time >= 3.0e-6) & (time <= 3.6e-6)
+    figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
+    axes[0].plot(time[shown] * 1e6, data["v(pwm)"][shown], color="black", linewidth=1)
+    axes[0].set_ylabel("pwm (V)")
+    axes[1].plot(time[shown] * 1e6, data["v(xdut.xloop.xdac.swp)"][shown], color="tab:blue",
+                 linewidth=1)
+    axes[1].set_ylabel("DAC p side (V)")
+    axes[1].set_xlabel("time (us)")
+    figure.suptitle("Zero-input limit cycle, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "limit_cycle_tt.png", dpi=90)
+
+
+# ==============================================================================
+# Duty against DC input
+# ==============================================================================
+
+def transfer():
+    duty = []
+    for index in range(len(LEVELS)):
+        data = record("linearity", f"pwm_{index}.txt")
+        duty.append(periods(data["time"], data["v(pwm)"], 1.0e-6, 4).mean_duty)
+    level = np.array(LEVELS)
+    error = 100 * (np.array(duty) - (0.5 + level))
+    figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
+    axes[0].plot(level, duty, "o-", color="black")
+    axes[0].set_ylabel("duty")
+    axes[1].plot(level, error, "o-", color="tab:red")
+    axes[1].set_ylabel("error (% FS)")
+    axes[1].set_xlabel("differential input (V)")
+    figure.suptitle("Duty against DC input, tt, schematic")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "transfer_tt.png", dpi=90)
+
+
+if __name__ == "__main__":
+    limit_cycle()
+    transfer()
