@@ -4,8 +4,8 @@ Cleduty comparator trip points, delay, edge skew, margins and noise
 * ------------------------------------------------------------------------------
 
 * inside and beyond the trip points for the step run, filled in from the ramps
-.param trip_hi = 0.2
-.param trip_lo = -0.2
+.param trip_hi = 0.3
+.param trip_lo = -0.3
 .param inside  = 0.1
 .param beyond  = 0.01
 .param noise_vd = 0
@@ -37,33 +37,33 @@ XBIAS iref vrefp vrefn bias_ota bias_cmp vdd_bias 0 cleduty_bias
 * ==============================================================================
 
 * Integrator outputs around vocm = vrefp, 500 ohm each. Up to 8 us the input
-* ramps -0.3 V to 0.3 V and back for the trip points. From 8 us it holds well
+* ramps -0.4 V to 0.4 V and back for the trip points. From 8 us it holds well
 * inside the window and steps 10 mV beyond each trip point with 100 ps edges.
 VINP inp_src 0 dc {vrefp+noise_vd/2} ac 1 pwl(
-+ 0        {vrefp-0.15}
-+ 4u       {vrefp+0.15}
-+ 8u       {vrefp-0.15}
-+ 8.1u     {vrefp-0.15}
++ 0        {vrefp-0.2}
++ 4u       {vrefp+0.2}
++ 8u       {vrefp-0.2}
++ 8.1u     {vrefp-0.2}
 + 8.11u    {vrefp+(trip_hi-inside)/2}
 + 8.4u     {vrefp+(trip_hi-inside)/2}
 + 8.4001u  {vrefp+(trip_hi+beyond)/2}
 + 8.6u     {vrefp+(trip_hi+beyond)/2}
-+ 8.61u    {vrefp+0.15}
-+ 8.7u     {vrefp+0.15}
++ 8.61u    {vrefp+0.2}
++ 8.7u     {vrefp+0.2}
 + 8.71u    {vrefp+(trip_lo+inside)/2}
 + 9u       {vrefp+(trip_lo+inside)/2}
 + 9.0001u  {vrefp+(trip_lo-beyond)/2} )
 VINN inn_src 0 dc {vrefp-noise_vd/2} pwl(
-+ 0        {vrefp+0.15}
-+ 4u       {vrefp-0.15}
-+ 8u       {vrefp+0.15}
-+ 8.1u     {vrefp+0.15}
++ 0        {vrefp+0.2}
++ 4u       {vrefp-0.2}
++ 8u       {vrefp+0.2}
++ 8.1u     {vrefp+0.2}
 + 8.11u    {vrefp-(trip_hi-inside)/2}
 + 8.4u     {vrefp-(trip_hi-inside)/2}
 + 8.4001u  {vrefp-(trip_hi+beyond)/2}
 + 8.6u     {vrefp-(trip_hi+beyond)/2}
-+ 8.61u    {vrefp-0.15}
-+ 8.7u     {vrefp-0.15}
++ 8.61u    {vrefp-0.2}
++ 8.7u     {vrefp-0.2}
 + 8.71u    {vrefp-(trip_lo+inside)/2}
 + 9u       {vrefp-(trip_lo+inside)/2}
 + 9.0001u  {vrefp-(trip_lo-beyond)/2} )
@@ -90,18 +90,31 @@ CWPWMB outb     0 20f
 CWOTA  bias_ota 0 50f
 CWCMP  bias_cmp 0 20f
 
-* stable branch for the noise operating point: out high, x low
-.nodeset v(xdut.x)={vdd-0.7} v(xdut.y)={vdd-0.05}
+* Noise operating point on the out-low branch. The bias loop's nodes are
+* guessed too, because without them Newton fails from the guess and gmin
+* stepping settles on the other branch. The control section refines them.
+.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
+.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
+.param guess_source_p = 0.4  guess_source_n = 0.3
+.nodeset v(xdut.x)={vdd-0.05} v(xdut.y)={vdd-1.0} v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
++ v(xdut.drive_p)={vdd} v(xdut.drive_n)=0 v(out)=0 v(outb)={vdd}
++ v(bias_cmp)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
++ v(xbias.drain_b)={guess_drain_b} v(xbias.source_a)={guess_source_a} v(xbias.source_b)={guess_source_b}
++ v(xdut.tail_gate)={guess_tail_gate} v(xdut.source_p)={guess_source_p} v(xdut.source_n)={guess_source_n}
 
 .control
 set num_threads=1
 option noinit
 
 * ------------------------------------------------------------------------------
-* Trip points from slow ramps
+* Trip points and margins from slow ramps
 * ------------------------------------------------------------------------------
 
 save v(inp) v(inn) v(out) v(vdd)
++ @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 8u
 let vd = v(inp) - v(inn)
 meas tran vdd_level find v(vdd) at=10n
@@ -116,6 +129,39 @@ let trip_lo_mv = trip_down*1000
 echo "trip_hi_mv = $&trip_hi_mv"
 echo "trip_lo_mv = $&trip_lo_mv"
 
+* The resting half of the window is the one the input crosses on its way to
+* the next trip point, from the centre to 5 mV short of it. The far half is
+* the stretch just after a trip, where the conducting input device carries
+* four fifths of the tail and its diode load pulls its drain low.
+let rising = time lt 4u
+let falling = time gt 4u
+let resting = (rising and (vd ge 0) and (vd le trip_up - 0.005)) or (falling and (vd le 0) and (vd ge trip_down + 0.005))
+let far = (rising and (vd lt 0) and (vd ge trip_down + 0.005)) or (falling and (vd gt 0) and (vd le trip_up - 0.005))
+let h_m1a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let h_m2a = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let h_m0p = @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vdsat]
+let h_m0n = @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vdsat]
+let margin = 10
+let margin_far = 10
+echo "margin table, mV over Vdsat: device, resting half, far half"
+foreach device h_m1a h_m2a h_m0p h_m0n
+  let rest_min = vecmin($device + 10*(1 - resting))
+  let far_min = vecmin($device + 10*(1 - far))
+  let rest_mv = rest_min*1000
+  let far_mv = far_min*1000
+  echo "  $device $&rest_mv $&far_mv"
+  if rest_min < margin
+    let margin = rest_min
+  end
+  if far_min < margin_far
+    let margin_far = far_min
+  end
+end
+let margin_mv = margin*1000
+let margin_far_mv = margin_far*1000
+echo "margin_mv = $&margin_mv"
+echo "margin_far_mv = $&margin_far_mv"
+
 * ------------------------------------------------------------------------------
 * Steps 10 mV beyond each trip point
 * ------------------------------------------------------------------------------
@@ -123,15 +169,10 @@ echo "trip_lo_mv = $&trip_lo_mv"
 alterparam trip_hi = $up
 alterparam trip_lo = $down
 reset
-save v(inp) v(inn) v(out) v(outb) i(VDDCMP) i(VDDBIAS)
-+ @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm0.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xm0.msky130_fd_pr__nfet_01v8[id]
-* the ramps again at 1 ns steps, then the steps at the edges' own resolution
-tran 10p 9.2u 7.9u 1n
+save v(inp) v(inn) v(out) v(outb) i(VDDCMP) i(VDDBIAS) @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[id]
+* the ramps again and the steps, at most 20 ps a step: the crawl past the trip
+* point is slow and its length depends on the step size above that
+tran 10p 9.2u 7.9u 20p
 let vd = v(inp) - v(inn)
 
 meas tran in_rise   when vd=$up      rise=1 from=8.399u
@@ -154,56 +195,47 @@ echo "edge_skew_ns = $&edge_skew_ns"
 * supply currents, settled inside the window
 meas tran cmp_supply  avg i(VDDCMP)  from=8.3u to=8.39u
 meas tran bias_supply avg i(VDDBIAS) from=8.3u to=8.39u
-meas tran tail_id find @m.xdut.xm0.msky130_fd_pr__nfet_01v8[id] at=8.39u
+meas tran tail_id find @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[id] at=8.39u
 let cmp_current_ua  = -cmp_supply*1e6
 let bias_current_ua = -bias_supply*1e6
-let tail_current_ua = tail_id*1e6
+let tail_current_ua = 2*tail_id*1e6
 echo "cmp_current_ua = $&cmp_current_ua"
 echo "bias_current_ua = $&bias_current_ua"
 echo "tail_current_ua = $&tail_current_ua"
 
 * ------------------------------------------------------------------------------
-* Drain-source margins over Vdsat
+* Noise 5 mV inside the window on the out-low branch
 * ------------------------------------------------------------------------------
 
-* Input pair and tail, read at six settled points: both window extremes,
-* inside the window before each step and after each step. Diode loads are
-* saturated whenever they conduct, and the cross-coupled pair, the output-stage
-* switches and the inverters are off or in triode by design.
-let h_m1a = abs(@m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_m1b = abs(@m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_m2a = abs(@m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_m2b = abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm2b.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let h_m0  = abs(@m.xdut.xm0.msky130_fd_pr__nfet_01v8[vds])  - abs(@m.xdut.xm0.msky130_fd_pr__nfet_01v8[vdsat])
-let settled = (time gt 8.08u) and (time lt 8.09u)
-foreach start 8.38u 8.58u 8.68u 8.98u 9.18u
-  let settled = settled or ((time gt $start) and (time lt $start + 10n))
-end
-let margin = 10
-foreach device h_m1a h_m1b h_m2a h_m2b h_m0
-  let device_margin = vecmin($device + 10*(1 - settled))
-  let device_mv = device_margin*1000
-  echo "margin of $device: $&device_mv mV"
-  if device_margin < margin
-    let margin = device_margin
-  end
-end
-let margin_mv = margin*1000
-echo "margin_mv = $&margin_mv"
-
-* ------------------------------------------------------------------------------
-* Noise 5 mV inside the window on the out-high branch
-* ------------------------------------------------------------------------------
-
-let noise_point = $down + 0.005
+let noise_point = $up - 0.005
 alterparam noise_vd = $&noise_point
+reset
+op
+let guess = v(bias_cmp)
+alterparam guess_bias = $&guess
+let guess = v(xbias.amp_drain)
+alterparam guess_amp = $&guess
+let guess = v(xbias.drain_a)
+alterparam guess_drain_a = $&guess
+let guess = v(xbias.drain_b)
+alterparam guess_drain_b = $&guess
+let guess = v(xbias.source_a)
+alterparam guess_source_a = $&guess
+let guess = v(xbias.source_b)
+alterparam guess_source_b = $&guess
+let guess = v(xdut.tail_gate)
+alterparam guess_tail_gate = $&guess
+let guess = v(xdut.source_p)
+alterparam guess_source_p = $&guess
+let guess = v(xdut.source_n)
+alterparam guess_source_n = $&guess
 reset
 op
 let branch = v(out)
 echo "noise branch: out at $&branch V"
 
-* the figures stand only on the out-high branch
-if branch gt $mid
+* the figures stand only on the out-low branch
+if branch lt $mid
   ac lin 1 1k 1k
   let gain_low = abs(v(xdut.y) - v(xdut.x))
   set gain = "$&gain_low"

@@ -25,8 +25,8 @@ VDD vdd 0 pwl(0 0 200n {vdd})
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(pwm) v(xdut.xloop.xdac.swp) i(vdd)
+save v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
 tran 0.1n 4u
-wrdata pwm.txt v(pwm) v(xdut.xloop.xdac.swp) i(vdd)
+wrdata pwm.txt v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
 .endc
 .end

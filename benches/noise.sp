@@ -5,9 +5,9 @@ noise: input-referred noise estimate from two .noise runs
 *
 * ngspice has no periodic noise analysis, so the loop is linearised in a held
 * state: the DAC drives pwm = 0, the input sits at the full scale that cancels
-* it, and a 1 GH inductor with a vocm - vcm level shift across each C sets the
-* operating point. The comparator is run apart, 5 mV inside its window on the
-* low branch, and measure.noise folds and shapes its noise.
+* it, and a 1 GH inductor into each virtual ground closes the loop at DC. The
+* comparator is run apart, 5 mV inside its window on the low branch, and
+* measure.noise folds and shapes its noise.
 
 .include spice/cleduty.spice
 .include benches/fixture.spice
@@ -18,6 +18,7 @@ noise: input-referred noise estimate from two .noise runs
 
 XINT inp inn vcm vrefp vrefn iref test_en pwm pwmb vgp vgn outp outn outp outn vdd 0 cleduty_loop
 XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
+VDD vdd 0 {vdd}
 
 * pwm low puts vrefp on the p side, so -0.5 V at the input cancels it
 VINP inp_src 0 dc {vcm-0.25} ac 0.5
@@ -25,24 +26,32 @@ RINP inp_src inp 100
 VINN inn_src 0 dc {vcm+0.25} ac -0.5
 RINN inn_src inn 100
 
-* bench-only DC paths across C
-LDCP outn shift_p 1g
-VDCP shift_p kick_p {vrefp-vcm}
-VKICKP kick_p vgp 0
-LDCN outp shift_n 1g
-VDCN shift_n kick_n {vrefp-vcm}
-VKICKN kick_n vgn 0
+* bench-only DC paths, vgp following outn and vgn following outp
+VDCREF dcref 0     {vcm}
+EDCP   dcp   dcref outn outp 0.5
+LDCP   dcp   vgp   1g
+EDCN   dcn   dcref outp outn 0.5
+LDCN   dcn   vgn   1g
 
-VDD vdd 0 {vdd}
-
-* The op needs a guess, else gmin stepping can land on the comparator's
-* balanced point with pwm and pwmb both low. pwm_held below catches it.
+* Operating point guesses and a longer Newton run. Without them gmin stepping
+* lands on a comparator's balanced point or its other branch. The bias nodes
+* are guessed too, and the control block refines them from a first solution.
 .option itl1=500
-.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.3} v(xint.xcmp.y)={vdd-0.8}
+.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
+.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
+.param guess_source_p = 0.4  guess_source_n = 0.3
+.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.05} v(xint.xcmp.y)={vdd-1.0}
++ v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
++ v(xint.bias_cmp)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
++ v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
++ v(xint.xbias.source_b)={guess_source_b} v(xint.xcmp.tail_gate)={guess_tail_gate}
++ v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
 .nodeset v(outp)={vrefp} v(outn)={vrefp} v(vgp)={vcm} v(vgn)={vcm}
+.nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
+.nodeset v(xint.xota.drain1p)=0.5 v(xint.xota.drain1n)=0.5
 
 * ==============================================================================
-* Comparator alone, 5 mV inside its window
+* Comparator alone, near its upper trip point on the low branch
 * ==============================================================================
 
 XCMP cinp cinn cout coutb cbias vdd 0 cleduty_comparator
@@ -52,14 +61,18 @@ XCFIX ccm cvrefp cvrefn ciref ctest_en cout vdd 0 bench_fixture
 RCDACP cdacp ccm 1
 RCDACN cdacn ccm 1
 
-* integrator outputs modelled by 100 ohm sources at the trip level
-.param trip_mv = 200
-VCINP cinp_src kick_c dc {vrefp+(trip_mv-5)/2000} ac 1
-VKICKC kick_c 0 0
+* integrator outputs modelled by 100 ohm sources, symmetric about vocm
+.param held_level = {vrefp-0.2}
+VCINP cinp_src 0 dc {held_level} ac 1 pwl(0 {vrefp-0.2} 4u {vrefp+0.2})
+BCINN cinn_src 0 v = {2*vrefp} - v(cinp_src)
 RCINP cinp_src cinp 100
-VCINN cinn_src 0 dc {vrefp-(trip_mv-5)/2000}
 RCINN cinn_src cinn 100
-.nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.3} v(xcmp.y)={vdd-0.8}
+.nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.05} v(xcmp.y)={vdd-1.0}
++ v(xcmp.rail_p)=0 v(xcmp.rail_n)={vdd} v(xcmp.drive_p)={vdd} v(xcmp.drive_n)=0
++ v(cbias)={guess_bias} v(xcbias.amp_drain)={guess_amp} v(xcbias.drain_a)={guess_drain_a}
++ v(xcbias.drain_b)={guess_drain_b} v(xcbias.source_a)={guess_source_a}
++ v(xcbias.source_b)={guess_source_b} v(xcmp.tail_gate)={guess_tail_gate}
++ v(xcmp.source_p)={guess_source_p} v(xcmp.source_n)={guess_source_n}
 
 * ==============================================================================
 * Runs
@@ -70,19 +83,46 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Continuation into the held state: series sources first drive both comparators
-* beyond their lower trip point, which leaves only the low branch, then the inputs
-* move to the working point and the op restarts from that solution.
-alter VKICKP dc = 0.15
-alter VKICKN dc = -0.15
-alter VKICKC dc = -0.25
-op
-alter VKICKP dc = 0
-alter VKICKN dc = 0
-alter VKICKC dc = 0
+* Upper trip point from a slow ramp up from the low branch (0.1 mV/ns, so the
+* comparator's delay adds under 0.5 mV), then the held point 5 mV inside it.
+save v(cout) v(cinp) v(cinn)
+tran 1n 4u
+meas tran trip_time when v(cout)=0.9 rise=1
+let cin_diff = v(cinp)-v(cinn)
+meas tran trip_diff find cin_diff at=trip_time
+meas tran trip_p find v(cinp) at=trip_time
+let trip_mv = 1000*trip_diff
+echo "trip_mv = $&trip_mv"
+let held_level = trip_p - 0.0025
+alterparam held_level = $&held_level
+delete all
+reset
 op
 
-* the held state, which measure.noise checks before it gives a figure
+* bias nodes do not depend on the latch state, so the first solution's values
+* are exact guesses for the second
+let guess = v(xint.bias_cmp)
+alterparam guess_bias = $&guess
+let guess = v(xint.xbias.amp_drain)
+alterparam guess_amp = $&guess
+let guess = v(xint.xbias.drain_a)
+alterparam guess_drain_a = $&guess
+let guess = v(xint.xbias.drain_b)
+alterparam guess_drain_b = $&guess
+let guess = v(xint.xbias.source_a)
+alterparam guess_source_a = $&guess
+let guess = v(xint.xbias.source_b)
+alterparam guess_source_b = $&guess
+let guess = v(xint.xcmp.tail_gate)
+alterparam guess_tail_gate = $&guess
+let guess = v(xint.xcmp.source_p)
+alterparam guess_source_p = $&guess
+let guess = v(xint.xcmp.source_n)
+alterparam guess_source_n = $&guess
+reset
+op
+
+* the held state, which measure.noise checks through the records below
 let offset_p = 1000*abs(v(outp)-v(vrefp))
 let offset_n = 1000*abs(v(outn)-v(vrefp))
 let out_offset_mv = offset_p
@@ -91,11 +131,12 @@ if offset_n gt offset_p
 end
 let pwm_held = (v(pwm) lt 0.1*v(vdd)) and (v(pwmb) gt 0.9*v(vdd))
 let cmp_held = (v(cout) lt 0.1*v(vdd)) and (v(coutb) gt 0.9*v(vdd))
+let op_ok = pwm_held and cmp_held and (out_offset_mv le 10)
 echo "out_offset_mv = $&out_offset_mv"
 echo "pwm_held = $&pwm_held"
 echo "cmp_held = $&cmp_held"
-let op_ok = pwm_held and cmp_held and (out_offset_mv le 10)
 echo "op_ok = $&op_ok"
+print v(pwm) v(pwmb) v(cout) v(coutb) v(xcmp.x) v(xcmp.y) v(xint.xcmp.x) v(xint.xcmp.y) v(cinp) v(cinn)
 
 * records only from a held operating point, so that a lost hold leaves the
 * noise figure missing rather than wrong

@@ -3,11 +3,13 @@ ota_loop: OTA differential and common-mode loop gain in the integrator
 * ota_loop.sp    OTA loop gain in the integrator, both loops
 * ------------------------------------------------------------------------------
 *
-* The loop is held with pwm low: the DAC puts vrefp on the p side, the input
-* sits at the full scale that cancels it, and a 1 GH inductor with a
-* vocm - vcm level shift across each C sets the operating point. Both loops
-* are broken between the OTA drains and the integrator outputs, where the CMFB
-* also senses, by Middlebrook double injection.
+* The loop is held with pwm low: the DAC puts vrefp on the p side and the input
+* sits at the full scale that cancels it. A 1 GH inductor into each virtual
+* ground closes the loop at DC from half the output difference on vcm. A level
+* shift from each output across C would also admit a bench-only state with both
+* outputs near ground and the input pair off, which Newton finds at ss_cold.
+* Both loops are broken between the OTA drains and the integrator outputs,
+* where the CMFB also senses, by Middlebrook double injection.
 *
 * The sweep starts at 10 kHz. Below about 1 kHz the loop gain is under 1,
 * because C is open and the inductor path only closes the loop near DC, so the
@@ -30,20 +32,23 @@ RINP inp_src inp 100
 VINN inn_src 0 {vcm+0.25}
 RINN inn_src inn 100
 
-* bench-only DC paths across C
-LDCP outn    shift_p 1g
-VDCP shift_p vgp     {vrefp-vcm}
-LDCN outp    shift_n 1g
-VDCN shift_n vgn     {vrefp-vcm}
+* bench-only DC paths, vgp following outn and vgn following outp
+VDCREF dcref 0     {vcm}
+EDCP   dcp   dcref outn outp 0.5
+LDCP   dcp   vgp   1g
+EDCN   dcn   dcref outp outn 0.5
+LDCN   dcn   vgn   1g
 
 * Operating point guess and a longer Newton run. Without them Newton fails and
 * gmin stepping, which ignores nodesets, can land on the comparator's balanced
 * point with pwm and pwmb both low. The latch nodes x and y are the
-* comparator's own names; op_ok below catches a guess that no longer fits.
+* comparator's own names, set near their held levels (ff_cold needs that);
+* op_ok below catches a guess that no longer fits.
 .option itl1=500
-.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.3} v(xint.xcmp.y)={vdd-0.8}
+.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.12} v(xint.xcmp.y)={vdd-1.1}
 .nodeset v(outp)={vcm+0.25} v(outn)={vcm+0.25} v(drvp)={vcm+0.25} v(drvn)={vcm+0.25} v(vgp)={vcm} v(vgn)={vcm}
-.nodeset v(xint.xota.stage1p)={vdd-0.65} v(xint.xota.stage1n)={vdd-0.65} v(xint.xota.loadgate)={vdd-0.9} v(xint.xota.tail)=0.33
+.nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
+.nodeset v(xint.xota.drain1p)=0.5 v(xint.xota.drain1n)=0.5
 
 * ==============================================================================
 * Loop probes
@@ -82,10 +87,18 @@ let op_ok = pwm_held and (out_offset_mv le 10)
 echo "out_offset_mv = $&out_offset_mv"
 echo "pwm_held = $&pwm_held"
 echo "op_ok = $&op_ok"
+set held = 0
+if op_ok
+  set held = 1
+end
 
 * drain-source margin over vdsat of every OTA device
 let margin_xm1  = 1000*(abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin_xm2  = 1000*(abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xmc1 = 1000*(abs(@m.xint.xota.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xmc2 = 1000*(abs(@m.xint.xota.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xmbp = 1000*(abs(@m.xint.xota.xmbp.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmbp.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmbn = 1000*(abs(@m.xint.xota.xmbn.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmbn.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmt  = 1000*(abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xm3  = 1000*(abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin_xm4  = 1000*(abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
@@ -103,6 +116,10 @@ let margin_xmd1 = 1000*(abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vds])
 let margin_xmd2 = 1000*(abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 echo "margin_xm1_mv = $&margin_xm1"
 echo "margin_xm2_mv = $&margin_xm2"
+echo "margin_xmc1_mv = $&margin_xmc1"
+echo "margin_xmc2_mv = $&margin_xmc2"
+echo "margin_xmbp_mv = $&margin_xmbp"
+echo "margin_xmbn_mv = $&margin_xmbn"
 echo "margin_xmt_mv = $&margin_xmt"
 echo "margin_xm3_mv = $&margin_xm3"
 echo "margin_xm4_mv = $&margin_xm4"
@@ -118,24 +135,28 @@ echo "margin_xmta_mv = $&margin_xmta"
 echo "margin_xmtb_mv = $&margin_xmtb"
 echo "margin_xmd1_mv = $&margin_xmd1"
 echo "margin_xmd2_mv = $&margin_xmd2"
-let margins = vector(17)
+let margins = vector(21)
 let margins[0]  = margin_xm1
 let margins[1]  = margin_xm2
-let margins[2]  = margin_xmt
-let margins[3]  = margin_xm3
-let margins[4]  = margin_xm4
-let margins[5]  = margin_xm5
-let margins[6]  = margin_xm6
-let margins[7]  = margin_xm7
-let margins[8]  = margin_xm8
-let margins[9]  = margin_xma1
-let margins[10] = margin_xma2
-let margins[11] = margin_xmb1
-let margins[12] = margin_xmb2
-let margins[13] = margin_xmta
-let margins[14] = margin_xmtb
-let margins[15] = margin_xmd1
-let margins[16] = margin_xmd2
+let margins[2]  = margin_xmc1
+let margins[3]  = margin_xmc2
+let margins[4]  = margin_xmbp
+let margins[5]  = margin_xmbn
+let margins[6]  = margin_xmt
+let margins[7]  = margin_xm3
+let margins[8]  = margin_xm4
+let margins[9]  = margin_xm5
+let margins[10] = margin_xm6
+let margins[11] = margin_xm7
+let margins[12] = margin_xm8
+let margins[13] = margin_xma1
+let margins[14] = margin_xma2
+let margins[15] = margin_xmb1
+let margins[16] = margin_xmb2
+let margins[17] = margin_xmta
+let margins[18] = margin_xmtb
+let margins[19] = margin_xmd1
+let margins[20] = margin_xmd2
 let margin_mv = vecmin(margins)
 echo "margin_mv = $&margin_mv"
 
@@ -153,24 +174,29 @@ echo "ota_supply_ua = $&ota_supply_ua"
 * Four injections: DM voltage, DM current, CM voltage, CM current
 * ------------------------------------------------------------------------------
 
+* plot names are kept because ngspice numbers its plots across analysis types
 alter @VPROBEP[acmag] = 1
 alter @VPROBEN[acmag] = -1
 ac dec 40 10k 1g
+set dm_voltage = $curplot
 alter @VPROBEP[acmag] = 0
 alter @VPROBEN[acmag] = 0
 
 alter @IPROBEP[acmag] = 1
 alter @IPROBEN[acmag] = -1
 ac dec 40 10k 1g
+set dm_current = $curplot
 
 alter @IPROBEN[acmag] = 1
 ac dec 40 10k 1g
+set cm_current = $curplot
 alter @IPROBEP[acmag] = 0
 alter @IPROBEN[acmag] = 0
 
 alter @VPROBEP[acmag] = 1
 alter @VPROBEN[acmag] = 1
 ac dec 40 10k 1g
+set cm_voltage = $curplot
 
 * ------------------------------------------------------------------------------
 * Loop gains, T > 0 for negative feedback
@@ -178,13 +204,13 @@ ac dec 40 10k 1g
 
 * Tv from the voltage runs, Ti from the drain-side current of the current
 * runs, combined as T = (Tv Ti - 1) / (Tv + Ti + 2)
-let tv_dm = -(ac1.v(drvp)-ac1.v(drvn))/(ac1.v(outp)-ac1.v(outn))
-let idrive_dm = -(ac2.i(VPROBEP)-ac2.i(VPROBEN))
+let tv_dm = -({$dm_voltage}.v(drvp)-{$dm_voltage}.v(drvn))/({$dm_voltage}.v(outp)-{$dm_voltage}.v(outn))
+let idrive_dm = -({$dm_current}.i(VPROBEP)-{$dm_current}.i(VPROBEN))
 let ti_dm = -idrive_dm/(idrive_dm+2)
 let t_dm = (tv_dm*ti_dm-1)/(tv_dm+ti_dm+2)
 
-let tv_cm = -(ac4.v(drvp)+ac4.v(drvn))/(ac4.v(outp)+ac4.v(outn))
-let idrive_cm = -(ac3.i(VPROBEP)+ac3.i(VPROBEN))
+let tv_cm = -({$cm_voltage}.v(drvp)+{$cm_voltage}.v(drvn))/({$cm_voltage}.v(outp)+{$cm_voltage}.v(outn))
+let idrive_cm = -({$cm_current}.i(VPROBEP)+{$cm_current}.i(VPROBEN))
 let ti_cm = -idrive_cm/(idrive_cm+2)
 let t_cm = (tv_cm*ti_cm-1)/(tv_cm+ti_cm+2)
 
@@ -210,7 +236,7 @@ echo "cm_ugf_mhz_deck = $&cm_ugf_mhz_deck"
 
 * the loop files are written only from a good operating point, so that the
 * margin figures are missing rather than wrong when the outputs are off vocm
-if op1.op_ok
+if $held
   let t_re = real(t_dm)
   let t_im = imag(t_dm)
   wrdata loop_dm.txt t_re t_im
@@ -218,6 +244,16 @@ if op1.op_ok
   let t_im = imag(t_cm)
   wrdata loop_cm.txt t_re t_im
 end
+
+* ------------------------------------------------------------------------------
+* Open-loop gain
+* ------------------------------------------------------------------------------
+
+* virtual grounds to drains at 10 Hz, well below the first pole
+alter @VPROBEN[acmag] = -1
+ac lin 1 10 10
+let dc_gain_db = db((v(drvp)-v(drvn))/(v(vgp)-v(vgn)))
+echo "dc_gain_db = $&dc_gain_db"
 .endc
 
 .end

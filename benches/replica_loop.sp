@@ -29,9 +29,9 @@ XBIAS iref vrefp vrefn bias_ota bias_cmp vdd 0 cleduty_bias
 * ==============================================================================
 
 * inputs outside the window so that the latch holds one state
-VINP inp_src 0 {vrefp+0.15}
+VINP inp_src 0 {vrefp+0.2}
 RINP inp_src inp 500
-VINN inn_src 0 {vrefp-0.15}
+VINN inn_src 0 {vrefp-0.2}
 RINN inn_src inn 500
 
 XCMP inp inn out outb bias_cmp vdd 0 cleduty_comparator

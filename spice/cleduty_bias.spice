@@ -2,11 +2,12 @@
 * cleduty_bias.spice    OTA bias and comparator replica loop
 * ------------------------------------------------------------------------------
 *
-* The replica is half of the comparator's latch held at its trip point. RA and
-* RB see a step of 0.4 (vrefp - vrefn), RB's side has the diode load and RA's
-* side the cross-coupled load, and the loop sets the tail current at which
-* drain_a sits where the latch would regenerate. The comparator tail mirrors
-* the replica tail.
+* The replica is the comparator's degenerated pair and latch load at about a
+* tenth of its current, with its gates 0.3 V apart (vrefp and a tap of the
+* vrefp - vrefn divider). drain_a compares RA's current with four times RB's,
+* and the loop sets the tail bias at which the two are equal, so the trip
+* point follows RDEG and the reference rather than mobility. bias_cmp is the
+* loop's high-impedance node and holds its dominant pole.
 
 .subckt cleduty_bias iref vrefp vrefn bias_ota bias_cmp vdd vss
 
@@ -22,43 +23,62 @@ XRO iref bias_ota vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 * Reference step
 * ==============================================================================
 
-* ten equal units, tap four units below vrefp
+* ten equal units, tap six units below vrefp
 XRD1 vrefp step1 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD2 step1 step2 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD3 step2 step3 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD4 step3 tap vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD5 tap step5 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD6 step5 step6 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD7 step6 step7 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD4 step3 step4 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD5 step4 step5 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD6 step5 tap vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD7 tap step7 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD8 step7 step8 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD9 step8 step9 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD10 step9 vrefn vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 
 * ==============================================================================
-* Replica loop
+* Replica pair and latch load
 * ==============================================================================
 
-* replica pair, one comparator finger a side
-XRA drain_a vrefp replica_source vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XRB drain_b tap replica_source vss sky130_fd_pr__nfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* RA is half a comparator finger. RB is twice as wide, so that RA cannot win
+* with both tails in triode, which would otherwise hold bias_cmp at the rail
+* at ss_cold.
+XRA drain_a vrefp source_a vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XRB drain_b tap source_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 
-* half of one comparator side: a diode finger and four cross fingers
-XPD drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XPC drain_a drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+* eight comparator RDEG units in series
+XRR1 source_a degeneration1 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR2 degeneration1 degeneration2 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR3 degeneration2 degeneration3 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR4 degeneration3 degeneration4 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR5 degeneration4 degeneration5 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR6 degeneration5 degeneration6 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR7 degeneration6 degeneration7 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+XRR8 degeneration7 source_b vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
 
-* second stage, near threshold so that drain_a rests where the latch regenerates
-XPG amp_drain drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4
+* one comparator tail finger a side
+XMTA source_a bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+XMTB source_b bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+
+* diode on the low side, four diodes' worth of cross device on the high side
+XPD drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
+XPC drain_a drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+
+* ==============================================================================
+* Error amplifier
+* ==============================================================================
+
+* wide and in weak inversion, so that drain_a rests a few hundred mV below vdd
+* like x at the comparator's trip and XPC sees the latch's drain voltage
+XPG amp_drain drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+
+* 1 uA pull-down, a tenth of the OTA unit current
+XNB amp_drain bias_ota vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 mult=1 m=1
 
 * stability bench opens the loop across this resistor
 XRL amp_drain bias_cmp vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
 
-* diode at about a fortieth of the replica tail, which keeps XPG near threshold
-XMD bias_cmp bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-* replica tail, half the comparator tail
-XMT replica_source bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
-
-* dominant pole
-XCC drain_a vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1 m=1
+* dominant pole, in parallel with the comparator and replica tail gates
+XCB bias_cmp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 
 * ==============================================================================
 * Start-up
@@ -68,7 +88,7 @@ XCC drain_a vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=1 m=1
 XSP start vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
 * releases once the tail gate passes its threshold
 XSN start bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-* kick current into the tail mirror diode
+* kick current into bias_cmp
 XSI vdd start bias_cmp vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 
 .ends cleduty_bias
