@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
-tran 0.1n 4u
+tran 0.1n 6u
 wrdata pwm.txt v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
 .endc
 .end

@@ -39,13 +39,22 @@ LDCP   dcp   vgp   1g
 EDCN   dcn   dcref outp outn 0.5
 LDCN   dcn   vgn   1g
 
-* Operating point guess and a longer Newton run. Without them Newton fails and
-* gmin stepping, which ignores nodesets, can land on the comparator's balanced
-* point with pwm and pwmb both low. The latch nodes x and y are the
-* comparator's own names, set near their held levels (ff_cold needs that);
-* op_ok below catches a guess that no longer fits.
+* Operating point guesses and a longer Newton run. Without them Newton fails
+* and gmin stepping, which ignores nodesets, can land on the comparator's
+* balanced point with pwm and pwmb both low. The latch and bias nodes are the
+* comparator's and bias generator's own names; the control block refines the
+* bias guesses from a first solution, and op_ok catches a guess that no longer
+* fits.
 .option itl1=500
-.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.12} v(xint.xcmp.y)={vdd-1.1}
+.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
+.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
+.param guess_source_p = 0.4  guess_source_n = 0.3
+.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.05} v(xint.xcmp.y)={vdd-1.0}
++ v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
++ v(xint.bias_cmp)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
++ v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
++ v(xint.xbias.source_b)={guess_source_b} v(xint.xcmp.tail_gate)={guess_tail_gate}
++ v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
 .nodeset v(outp)={vcm+0.25} v(outn)={vcm+0.25} v(drvp)={vcm+0.25} v(drvn)={vcm+0.25} v(vgp)={vcm} v(vgn)={vcm}
 .nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
 .nodeset v(xint.xota.drain1p)=0.5 v(xint.xota.drain1n)=0.5
@@ -74,6 +83,29 @@ set wr_vecnames
 * Operating point
 * ------------------------------------------------------------------------------
 
+op
+
+* bias nodes do not depend on the latch state, so the first solution's values
+* are exact guesses for the second
+let guess = v(xint.bias_cmp)
+alterparam guess_bias = $&guess
+let guess = v(xint.xbias.amp_drain)
+alterparam guess_amp = $&guess
+let guess = v(xint.xbias.drain_a)
+alterparam guess_drain_a = $&guess
+let guess = v(xint.xbias.drain_b)
+alterparam guess_drain_b = $&guess
+let guess = v(xint.xbias.source_a)
+alterparam guess_source_a = $&guess
+let guess = v(xint.xbias.source_b)
+alterparam guess_source_b = $&guess
+let guess = v(xint.xcmp.tail_gate)
+alterparam guess_tail_gate = $&guess
+let guess = v(xint.xcmp.source_p)
+alterparam guess_source_p = $&guess
+let guess = v(xint.xcmp.source_n)
+alterparam guess_source_n = $&guess
+reset
 op
 
 let offset_p = 1000*abs(v(outp)-v(vrefp))

@@ -31,7 +31,8 @@ XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvdd 0 cleduty_bias
 XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
 VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
 
-* the comparator is the bias generator's load, held on its low branch
+* the comparator is the bias generator's load, held on its low branch; its
+* tail half XM0P carries the current that is compared
 XBCMP bcinp bcinn bpwm bpwmb bbias_cmp bvdd 0 cleduty_comparator
 XBDAC bpwm bpwmb bvrefp bvrefn bvcm bvcm bvdd 0 cleduty_dac
 VBCINP bcinp 0 {vrefp-0.1}
@@ -48,17 +49,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(pwm) @m.xdut.xloop.xcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+save v(pwm) @m.xdut.xloop.xcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
 tran 0.1n 8u
-let i_cmp_tail = @m.xdut.xloop.xcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+let i_cmp_tail = @m.xdut.xloop.xcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
 wrdata startup_loop.txt i_cmp_tail v(pwm)
 
 alterparam loop_on = 0
 alterparam bias_on = 1
 reset
-save @m.xbcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+save @m.xbcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
 tran 10n 110u
-let i_cmp_tail = @m.xbcmp.xm0.msky130_fd_pr__nfet_01v8[id]
+let i_cmp_tail = @m.xbcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
 wrdata startup_bias.txt i_cmp_tail
 .endc
 .end

@@ -34,7 +34,7 @@ def record(bench, name):
 def limit_cycle():
     data = record("limit_cycle", "pwm.txt")
     time = data["time"]
-    shown = (time >= 3.0e-6) & (time <= 3.6e-6)
+    shown = (time >= 5.0e-6) & (time <= 5.6e-6)
     figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
     axes[0].plot(time[shown] * 1e6, data["v(pwm)"][shown], color="black", linewidth=1)
     axes[0].set_ylabel("pwm (V)")
@@ -55,7 +55,7 @@ def transfer():
     duty = []
     for index in range(len(LEVELS)):
         data = record("linearity", f"pwm_{index}.txt")
-        duty.append(periods(data["time"], data["v(pwm)"], 1.0e-6, 4).mean_duty)
+        duty.append(periods(data["time"], data["v(pwm)"], 4.0e-6, 4).mean_duty)
     level = np.array(LEVELS)
     error = 100 * (np.array(duty) - (0.5 + level))
     figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)

@@ -27,10 +27,10 @@ XSW inp inn rinp rinn vcm test_en vdd vss cleduty_testsw
 XRINP rinp vgp vss sky130_fd_pr__res_high_po w=1 l=47.7 mult=1
 XRINN rinn vgn vss sky130_fd_pr__res_high_po w=1 l=47.7 mult=1
 
-* C: 5.4 pF in four 26 um units, top plate on the virtual ground; with
+* C: 4.6 pF in four 24 um units, top plate on the virtual ground; with
 * 16 kohm and the 300 mV trip it centres the limit cycle between its limits
-XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=26 l=26 mult=4 m=4
-XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=26 l=26 mult=4 m=4
+XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=4 m=4
+XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=4 m=4
 
 * integrator amplifier, output common mode from vrefp
 XOTA vgp vgn drvp drvn outp outn vrefp bias_ota vdd vss cleduty_ota
