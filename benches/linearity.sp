@@ -29,7 +29,7 @@ let index = 0
 foreach level -0.3 -0.15 0 0.15 0.3
   alterparam vin = $level
   reset
-  tran 0.1n 6u
+  tran 0.1n 7u
   set outfile = pwm_{$&index}.txt
   wrdata $outfile v(pwm)
   let index = index + 1

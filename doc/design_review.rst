@@ -37,7 +37,10 @@ A finding marked pending has no covering run yet, and its item stands in
      - major
      - Every PMOS in a headroom path is pfet_01v8_lvt. Drain-source margin of
        at least 50 mV is read at ss_cold and ss_hot.
-     - ``ota_loop`` and ``comparator`` benches (margin_mv)
+     - ``ota_loop`` (margin_mv) and ``comparator`` (margin_mv while the input
+       approaches a trip, margin_far_mv after it). The comparator's pair
+       misses after a trip at ss_hot and ss_cold; the item stands in
+       ``signoff/pending``.
    * - DR3
      - The low resistor corner, tc2 and the MIM edge widen the RC spread to
        1.356 and 0.732, and the first cut ran under 3.5 MHz at ss_hot.
@@ -50,7 +53,7 @@ A finding marked pending has no covering run yet, and its item stands in
        offset of delta f0 times 1 V.
      - blocker
      - The DAC is driven by the same buffer as pwm, with delta under 0.3 ns.
-     - ``limit_cycle`` (delta_ns, offset_mv over 30 samples)
+     - ``limit_cycle`` (delta_ns on the p side, offset_mv over 30 samples)
    * - DR5
      - A shunt gate alone cannot short an input driven through 100 ohm.
      - major
@@ -103,9 +106,10 @@ it, and the table gives the outcome.
      - measure.noise folds the trip-level noise (the comparator's own and the
        integrator's above the limit-cycle frequency) at twice 3.5 MHz, the
        lowest frequency the specification allows, weighted by the comparator's
-       own bandwidth, then shapes it by 2 pi f RC. The row now fails, and the
-       design is being rebudgeted (design notes 6.2).
-     - ``noise`` at four corners; input_noise stands in ``signoff/pending``
+       own bandwidth, then shapes it by 2 pi f RC. The first cut then missed
+       the row (74.9 uV at ss_hot), and the second raised the trip point and
+       cut the broadband noise (design notes 6.3).
+     - ``noise`` at four corners
    * - R2
      - If the test switch does not short the input, the test-mode registers
        still agree with the same pwm sampled on the same clock, so the
