@@ -47,6 +47,11 @@ named. Where a row spans corners, the worst corner is given.
 | startup | 10 us | 3.25 us | ss_hot | startup | met |
 | replica_phase_margin (project) | 55 deg | 72.7 deg | ss_cold | replica_loop | met |
 
+The two plots in `doc/` are drawn by `doc/plots.py` from the tt records of the
+limit_cycle and linearity benches on the schematic: the zero-input limit cycle
+(`limit_cycle_tt.png`) and the duty against DC input with its error from the
+ideal transfer (`transfer_tt.png`).
+
 Noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. The measurement folds the comparator's noise and the integrator's
 noise above the limit-cycle frequency at twice 3.5 MHz, the lowest frequency
