@@ -102,3 +102,26 @@ are run by
 
 The plan caps one whole `signoff run` at 40 CPU minutes. The table below gives
 each bench's CPU time from one whole run.
+
+| bench | runs | simulated time per run | CPU minutes |
+|---|---|---|---|
+| limit_cycle | 4 corners and 30 samples | 6 us | 22.3 |
+| linearity | 4 corners, 5 inputs | 7 us | 14.3 |
+| comparator | 4 corners | 9.5 us at 20 ps steps | 7.5 |
+| startup | 4 corners | 8 us of loop, 110 us of bias | 5.0 |
+| tone | tt | 20 us | 1.8 |
+| noise | 4 corners | .noise and a 4 us ramp | 0.8 |
+| ota_loop | 4 corners | .ac | 0.1 |
+| replica_loop | 4 corners | .ac | under 0.1 |
+| total | | | 51.7 |
+
+The figures are each run's span in its own ngspice process, one thread each,
+from the run of `bash .ci/run` on a clean clone at 8 cores, whose `signoff run`
+took 7.5 minutes. The total is over the plan's 40 CPU minutes, because every
+transient record waits about 3 us for the comparator's bias to settle before it
+is measured. The item stands in `signoff/pending`.
+
+At ss_cold the operating points of the noise and comparator benches converge
+only through ngspice's transient fallback. Both benches check the comparator's
+branch and the outputs' distance from vocm before they give a figure, and both
+checks pass there.
