@@ -86,8 +86,9 @@ A finding marked pending has no covering run yet, and its item stands in
 =============================
 
 A second reading of the plan and the specification, without simulation, raised
-the four cases below. Each was checked with the shortest run that could show
-it, and the table gives the outcome.
+the four cases below. Each case whose part exists was checked with the shortest
+run that could show it, and the table gives the outcome. The test-mode case
+waits for its bench.
 
 .. list-table::
    :header-rows: 1

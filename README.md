@@ -107,7 +107,7 @@ each bench's CPU time from one whole run.
 |---|---|---|---|
 | limit_cycle | 4 corners and 30 samples | 6 us | 22.3 |
 | linearity | 4 corners, 5 inputs | 7 us | 14.3 |
-| comparator | 4 corners | 9.5 us at 20 ps steps | 7.5 |
+| comparator | 4 corners | 8 us of ramps, then 1.3 us at 20 ps steps | 7.5 |
 | startup | 4 corners | 8 us of loop, 110 us of bias | 5.0 |
 | tone | tt | 20 us | 1.8 |
 | noise | 4 corners | .noise and a 4 us ramp | 0.8 |
