@@ -84,10 +84,11 @@ VVGN dacn 0 {vcm}
 * pwm pin drives one standard-cell input
 XPWM out 0 0 vdd vdd pwm_load sky130_fd_sc_hd__inv_1
 
-* estimated wires: pwm and pwmb about 100 um, OTA bias line and tail bias line
+* estimated wires: pwm and pwmb about 100 um, tail bias line; the OTA bias
+* line carries the OTA's 80 W=4 L=2 mirror gates, about 4 pF
 CWPWM  out      0 20f
 CWPWMB outb     0 20f
-CWOTA  bias_ota 0 50f
+CWOTA  bias_ota 0 4p
 CWCMP  bias_cmp 0 20f
 
 * Noise operating point on the out-low branch. The bias loop's nodes are

@@ -60,6 +60,8 @@ XCDAC cout coutb cvrefp cvrefn cdacp cdacn vdd 0 cleduty_dac
 XCFIX ccm cvrefp cvrefn ciref ctest_en cout vdd 0 bench_fixture
 RCDACP cdacp ccm 1
 RCDACN cdacn ccm 1
+* the OTA's 80 mirror gates on the lone bias generator's OTA line
+CCBOTA cbias_ota 0 4p
 
 * integrator outputs modelled by 100 ohm sources, symmetric about vocm
 .param held_level = {vrefp-0.2}

@@ -42,9 +42,10 @@ VVGP dacp 0 {vcm}
 VVGN dacn 0 {vcm}
 XPWM out 0 0 vdd vdd pwm_load sky130_fd_sc_hd__inv_1
 
-* estimated wires: tail bias line about 100 um, OTA bias line, pwm and pwmb
+* estimated wires: tail bias line about 100 um, pwm and pwmb; the OTA bias
+* line carries the OTA's 80 W=4 L=2 mirror gates, about 4 pF
 CWCMP  bias_cmp 0 20f
-CWOTA  bias_ota 0 50f
+CWOTA  bias_ota 0 4p
 CWPWM  out      0 20f
 CWPWMB outb     0 20f
 

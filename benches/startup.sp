@@ -35,10 +35,16 @@ VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
 * tail half XM0P carries the current that is compared
 XBCMP bcinp bcinn bpwm bpwmb bbias_cmp bvdd 0 cleduty_comparator
 XBDAC bpwm bpwmb bvrefp bvrefn bvcm bvcm bvdd 0 cleduty_dac
-VBCINP bcinp 0 {vrefp-0.1}
-VBCINN bcinn 0 {vrefp+0.1}
-* the OTA's bias input is two L=2 mirror gates, about 0.2 pF with wiring
-CBOTA bbias_ota 0 0.2p
+VBCINP bcinp_src 0 {vrefp-0.1}
+RBCINP bcinp_src bcinp 500
+VBCINN bcinn_src 0 {vrefp+0.1}
+RBCINN bcinn_src bcinn 500
+
+* the OTA is the other load, its 80 mirror gates on bias_ota; its inputs sit
+* at vcm and its outputs are free, which changes nothing in its bias branch
+XBOTA bvgp bvgn bouta boutb bouta boutb bvrefp bbias_ota bvdd 0 cleduty_ota
+RBVGP bvcm bvgp 100
+RBVGN bvcm bvgn 100
 
 * ==============================================================================
 * Runs

@@ -32,7 +32,7 @@ them. Every figure comes from the schematic (the comparator is not drawn yet),
 simulated in ngspice by `signoff sim signoff/cleduty.toml BENCH` at the corners
 named. Where a row spans corners, the worst corner is given.
 
-| row | limit | figure | corner | run | status |
+| row | limit | figure, schematic | corner | run | status |
 |---|---|---|---|---|---|
 | limit_cycle_frequency | 3.5 to 7 MHz | 5.02 MHz (3.67 to 6.51) | tt (ss_hot, ff_cold) | limit_cycle | met |
 | duty_nonlinearity | 0.5 % FS | 0.060 % FS (0.009 at tt) | ss_cold | linearity | met |
@@ -44,7 +44,7 @@ named. Where a row spans corners, the worst corner is given.
 | comparator_delay | 3 ns | 4.57 ns (3.09 at tt) | ss_hot | comparator | missed |
 | ota_phase_margin | 55 deg | 66.8 deg | ff_cold | ota_loop | met |
 | cmfb_phase_margin | 55 deg | 61.6 deg | ff_cold | ota_loop | met |
-| startup | 10 us | 3.25 us | ss_hot | startup | met |
+| startup | 10 us | 3.29 us | ss_hot | startup | met |
 | replica_phase_margin (project) | 55 deg | 72.7 deg | ss_cold | replica_loop | met |
 
 The two plots in `doc/` are drawn by `doc/plots.py` from the tt records of the
