@@ -41,7 +41,7 @@ named. Where a row spans corners, the worst corner is given.
 | input_noise | 45 uVrms | 38.5 uVrms (.noise estimate) | ss_hot | noise | met |
 | input_offset | 12 mV, 3 sigma | 4.48 mV | tt, 30 samples | limit_cycle | met |
 | power | 3.6 mW | 2.09 mW | tt | limit_cycle | met |
-| comparator_delay | 3 ns | 4.57 ns (3.09 at tt) | ss_hot | comparator | missed |
+| comparator_delay | 3 ns | 4.67 ns (3.13 at tt) | ss_hot | comparator | missed |
 | ota_phase_margin | 55 deg | 66.8 deg | ff_cold | ota_loop | met |
 | cmfb_phase_margin | 55 deg | 61.6 deg | ff_cold | ota_loop | met |
 | startup | 10 us | 3.29 us | ss_hot | startup | met |
