@@ -2,16 +2,17 @@
 # Makefile    Cleduty simulation, tests, sign-off and plots
 # ------------------------------------------------------------------------------
 
-CONFIGS := $(wildcard signoff/*.toml)
-CORNER  ?= tt
+CONFIGS    := $(wildcard signoff/*.toml)
+CORNER     ?= tt
+PYTHON_EXE ?= python3
 
-.PHONY: run test pytest signoff plots clean
+.PHONY: run test pytest signoff layout plots clean
 
 # ==============================================================================
 # Main job: the loop at one corner
 # ==============================================================================
 
-run:
+run: layout
 	signoff sim signoff/cleduty.toml limit_cycle --corner $(CORNER) --samples 0
 	signoff sim signoff/cleduty.toml linearity --corner $(CORNER)
 
@@ -24,7 +25,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -34,11 +35,20 @@ signoff:
 	exit $$status
 
 # ==============================================================================
+# Drawn comparator
+# ==============================================================================
+
+# KLayout's Python module lives in the tools' own interpreter
+layout:
+	$(PYTHON_EXE) layout/cleduty_comparator.py
+
+# ==============================================================================
 # Datasheet plots
 # ==============================================================================
 
-plots:
+plots: layout
 	python3 doc/plots.py
+	$(PYTHON_EXE) doc/layout_plot.py
 
 clean:
 	rm -rf build

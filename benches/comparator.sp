@@ -1,6 +1,6 @@
-Cleduty comparator trip points, delay, edge skew, margins and noise
+Cleduty comparator trip points, delay by stage, kickback and noise
 * ------------------------------------------------------------------------------
-* comparator.sp    Comparator trip points, delay, skew and noise
+* comparator.sp    Comparator trip points, delay, kickback and noise
 * ------------------------------------------------------------------------------
 
 * inside and beyond the trip points for the step run, filled in from the ramps
@@ -9,6 +9,9 @@ Cleduty comparator trip points, delay, edge skew, margins and noise
 .param inside  = 0.1
 .param beyond  = 0.01
 .param noise_vd = 0
+
+* the OTA's output common mode, three 50 mV units below vrefp
+.param vocm = {vrefp - 0.3*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current
@@ -30,43 +33,43 @@ IIREF    0 iref 10u
 RIREF    iref 0 10meg
 CIREF    iref 0 1p
 
-XBIAS iref vrefp vrefn bias_ota bias_cmp vdd_bias 0 cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd_bias 0 cleduty_bias
 
 * ==============================================================================
 * Input drive
 * ==============================================================================
 
-* Integrator outputs around vocm = vrefp, 500 ohm each. Up to 8 us the input
+* Integrator outputs around vocm, 500 ohm each. Up to 8 us the input
 * ramps -0.4 V to 0.4 V and back for the trip points. From 8 us it holds well
 * inside the window and steps 10 mV beyond each trip point with 100 ps edges.
-VINP inp_src 0 dc {vrefp+noise_vd/2} ac 1 pwl(
-+ 0        {vrefp-0.2}
-+ 4u       {vrefp+0.2}
-+ 8u       {vrefp-0.2}
-+ 8.1u     {vrefp-0.2}
-+ 8.11u    {vrefp+(trip_hi-inside)/2}
-+ 8.4u     {vrefp+(trip_hi-inside)/2}
-+ 8.4001u  {vrefp+(trip_hi+beyond)/2}
-+ 8.6u     {vrefp+(trip_hi+beyond)/2}
-+ 8.61u    {vrefp+0.2}
-+ 8.7u     {vrefp+0.2}
-+ 8.71u    {vrefp+(trip_lo+inside)/2}
-+ 9u       {vrefp+(trip_lo+inside)/2}
-+ 9.0001u  {vrefp+(trip_lo-beyond)/2} )
-VINN inn_src 0 dc {vrefp-noise_vd/2} pwl(
-+ 0        {vrefp+0.2}
-+ 4u       {vrefp-0.2}
-+ 8u       {vrefp+0.2}
-+ 8.1u     {vrefp+0.2}
-+ 8.11u    {vrefp-(trip_hi-inside)/2}
-+ 8.4u     {vrefp-(trip_hi-inside)/2}
-+ 8.4001u  {vrefp-(trip_hi+beyond)/2}
-+ 8.6u     {vrefp-(trip_hi+beyond)/2}
-+ 8.61u    {vrefp-0.2}
-+ 8.7u     {vrefp-0.2}
-+ 8.71u    {vrefp-(trip_lo+inside)/2}
-+ 9u       {vrefp-(trip_lo+inside)/2}
-+ 9.0001u  {vrefp-(trip_lo-beyond)/2} )
+VINP inp_src 0 dc {vocm+noise_vd/2} ac 1 pwl(
++ 0        {vocm-0.2}
++ 4u       {vocm+0.2}
++ 8u       {vocm-0.2}
++ 8.1u     {vocm-0.2}
++ 8.11u    {vocm+(trip_hi-inside)/2}
++ 8.4u     {vocm+(trip_hi-inside)/2}
++ 8.4001u  {vocm+(trip_hi+beyond)/2}
++ 8.6u     {vocm+(trip_hi+beyond)/2}
++ 8.61u    {vocm+0.2}
++ 8.7u     {vocm+0.2}
++ 8.71u    {vocm+(trip_lo+inside)/2}
++ 9u       {vocm+(trip_lo+inside)/2}
++ 9.0001u  {vocm+(trip_lo-beyond)/2} )
+VINN inn_src 0 dc {vocm-noise_vd/2} pwl(
++ 0        {vocm+0.2}
++ 4u       {vocm-0.2}
++ 8u       {vocm+0.2}
++ 8.1u     {vocm+0.2}
++ 8.11u    {vocm-(trip_hi-inside)/2}
++ 8.4u     {vocm-(trip_hi-inside)/2}
++ 8.4001u  {vocm-(trip_hi+beyond)/2}
++ 8.6u     {vocm-(trip_hi+beyond)/2}
++ 8.61u    {vocm-0.2}
++ 8.7u     {vocm-0.2}
++ 8.71u    {vocm-(trip_lo+inside)/2}
++ 9u       {vocm-(trip_lo+inside)/2}
++ 9.0001u  {vocm-(trip_lo-beyond)/2} )
 RINP inp_src inp 500 noisy=0
 RINN inn_src inn 500 noisy=0
 
@@ -99,23 +102,19 @@ CWCMP  bias_cmp 0 20f
 .param guess_source_p = 0.4  guess_source_n = 0.3
 .nodeset v(xdut.x)={vdd-0.05} v(xdut.y)={vdd-1.0} v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
 + v(xdut.drive_p)={vdd} v(xdut.drive_n)=0 v(out)=0 v(outb)={vdd}
-+ v(bias_cmp)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
++ v(xbias.replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
 + v(xbias.drain_b)={guess_drain_b} v(xbias.source_a)={guess_source_a} v(xbias.source_b)={guess_source_b}
-+ v(xdut.tail_gate)={guess_tail_gate} v(xdut.source_p)={guess_source_p} v(xdut.source_n)={guess_source_n}
++ v(bias_cmp)={guess_tail_gate} v(xdut.source_p)={guess_source_p} v(xdut.source_n)={guess_source_n}
 
 .control
 set num_threads=1
 option noinit
 
 * ------------------------------------------------------------------------------
-* Trip points and margins from slow ramps
+* Trip points from slow ramps
 * ------------------------------------------------------------------------------
 
 save v(inp) v(inn) v(out) v(vdd)
-+ @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vdsat]
 tran 2n 8u
 let vd = v(inp) - v(inn)
 meas tran vdd_level find v(vdd) at=10n
@@ -130,39 +129,6 @@ let trip_lo_mv = trip_down*1000
 echo "trip_hi_mv = $&trip_hi_mv"
 echo "trip_lo_mv = $&trip_lo_mv"
 
-* The resting half of the window is the one the input crosses on its way to
-* the next trip point, from the centre to 5 mV short of it. The far half is
-* the stretch just after a trip, where the conducting input device carries
-* four fifths of the tail and its diode load pulls its drain low.
-let rising = time lt 4u
-let falling = time gt 4u
-let resting = (rising and (vd ge 0) and (vd le trip_up - 0.005)) or (falling and (vd le 0) and (vd ge trip_down + 0.005))
-let far = (rising and (vd lt 0) and (vd ge trip_down + 0.005)) or (falling and (vd gt 0) and (vd le trip_up - 0.005))
-let h_m1a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let h_m2a = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let h_m0p = @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vdsat]
-let h_m0n = @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = 10
-let margin_far = 10
-echo "margin table, mV over Vdsat: device, resting half, far half"
-foreach device h_m1a h_m2a h_m0p h_m0n
-  let rest_min = vecmin($device + 10*(1 - resting))
-  let far_min = vecmin($device + 10*(1 - far))
-  let rest_mv = rest_min*1000
-  let far_mv = far_min*1000
-  echo "  $device $&rest_mv $&far_mv"
-  if rest_min < margin
-    let margin = rest_min
-  end
-  if far_min < margin_far
-    let margin_far = far_min
-  end
-end
-let margin_mv = margin*1000
-let margin_far_mv = margin_far*1000
-echo "margin_mv = $&margin_mv"
-echo "margin_far_mv = $&margin_far_mv"
-
 * ------------------------------------------------------------------------------
 * Steps 10 mV beyond each trip point
 * ------------------------------------------------------------------------------
@@ -170,11 +136,13 @@ echo "margin_far_mv = $&margin_far_mv"
 alterparam trip_hi = $up
 alterparam trip_lo = $down
 reset
-save v(inp) v(inn) v(out) v(outb) i(VDDCMP) i(VDDBIAS) @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[id]
+save v(inp) v(inn) v(inp_src) v(inn_src) v(out) v(outb) i(VDDCMP) i(VDDBIAS)
++ v(xdut.x) v(xdut.y) v(xdut.rail_p)
 * the ramps again and the steps, at most 20 ps a step: the crawl past the trip
 * point is slow and its length depends on the step size above that
 tran 10p 9.2u 7.9u 20p
 let vd = v(inp) - v(inn)
+let latch = v(xdut.x) - v(xdut.y)
 
 meas tran in_rise   when vd=$up      rise=1 from=8.399u
 meas tran out_rise  when v(out)=$mid     rise=1 from=8.399u
@@ -184,6 +152,33 @@ meas tran out_fall  when v(out)=$mid     fall=1 from=8.999u
 meas tran outb_rise when v(outb)=$mid    rise=1 from=8.999u
 let delay_rise_ns = (out_rise - in_rise)*1e9
 let delay_fall_ns = (out_fall - in_fall)*1e9
+
+* stage by stage: input to latch flip, latch to the current-comparing stage's
+* output, that output to out
+meas tran latch_fall when latch=0         fall=1 from=8.399u
+meas tran rail_rise  when v(xdut.rail_p)=$mid rise=1 from=8.399u
+meas tran latch_rise when latch=0         rise=1 from=8.999u
+meas tran rail_fall  when v(xdut.rail_p)=$mid fall=1 from=8.999u
+let latch_rise_ns  = (latch_fall - in_rise)*1e9
+let stage_rise_ns  = (rail_rise - latch_fall)*1e9
+let buffer_rise_ns = (out_rise - rail_rise)*1e9
+let latch_fall_ns  = (latch_rise - in_fall)*1e9
+let stage_fall_ns  = (rail_fall - latch_rise)*1e9
+let buffer_fall_ns = (out_fall - rail_fall)*1e9
+echo "latch_rise_ns = $&latch_rise_ns"
+echo "stage_rise_ns = $&stage_rise_ns"
+echo "buffer_rise_ns = $&buffer_rise_ns"
+echo "latch_fall_ns = $&latch_fall_ns"
+echo "stage_fall_ns = $&stage_fall_ns"
+echo "buffer_fall_ns = $&buffer_fall_ns"
+
+* kickback: what a trip puts on the integrator outputs through their 500 ohm,
+* differential, over the 20 ns after each step
+let kick = abs(vd - (v(inp_src) - v(inn_src)))
+meas tran kick_rise max kick from=8.4002u to=8.42u
+meas tran kick_fall max kick from=9.0002u to=9.02u
+let kickback_mv = max(kick_rise, kick_fall)*1000
+echo "kickback_mv = $&kickback_mv"
 let delay_ns = max(delay_rise_ns, delay_fall_ns)
 let skew_rise = abs(outb_fall - out_rise)*1e9
 let skew_fall = abs(outb_rise - out_fall)*1e9
@@ -196,13 +191,10 @@ echo "edge_skew_ns = $&edge_skew_ns"
 * supply currents, settled inside the window
 meas tran cmp_supply  avg i(VDDCMP)  from=8.3u to=8.39u
 meas tran bias_supply avg i(VDDBIAS) from=8.3u to=8.39u
-meas tran tail_id find @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[id] at=8.39u
 let cmp_current_ua  = -cmp_supply*1e6
 let bias_current_ua = -bias_supply*1e6
-let tail_current_ua = 2*tail_id*1e6
 echo "cmp_current_ua = $&cmp_current_ua"
 echo "bias_current_ua = $&bias_current_ua"
-echo "tail_current_ua = $&tail_current_ua"
 
 * ------------------------------------------------------------------------------
 * Noise 5 mV inside the window on the out-low branch
@@ -212,7 +204,7 @@ let noise_point = $up - 0.005
 alterparam noise_vd = $&noise_point
 reset
 op
-let guess = v(bias_cmp)
+let guess = v(xbias.replica_gate)
 alterparam guess_bias = $&guess
 let guess = v(xbias.amp_drain)
 alterparam guess_amp = $&guess
@@ -224,7 +216,7 @@ let guess = v(xbias.source_a)
 alterparam guess_source_a = $&guess
 let guess = v(xbias.source_b)
 alterparam guess_source_b = $&guess
-let guess = v(xdut.tail_gate)
+let guess = v(bias_cmp)
 alterparam guess_tail_gate = $&guess
 let guess = v(xdut.source_p)
 alterparam guess_source_p = $&guess

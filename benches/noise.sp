@@ -42,11 +42,11 @@ LDCN   dcn   vgn   1g
 .param guess_source_p = 0.4  guess_source_n = 0.3
 .nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.05} v(xint.xcmp.y)={vdd-1.0}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
-+ v(xint.bias_cmp)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
++ v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
-+ v(xint.xbias.source_b)={guess_source_b} v(xint.xcmp.tail_gate)={guess_tail_gate}
++ v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
-.nodeset v(outp)={vrefp} v(outn)={vrefp} v(vgp)={vcm} v(vgn)={vcm}
+.nodeset v(outp)={vrefp-0.15} v(outn)={vrefp-0.15} v(vgp)={vcm} v(vgn)={vcm}
 .nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
 .nodeset v(xint.xota.drain1p)=0.5 v(xint.xota.drain1n)=0.5
 
@@ -55,7 +55,7 @@ LDCN   dcn   vgn   1g
 * ==============================================================================
 
 XCMP cinp cinn cout coutb cbias vdd 0 cleduty_comparator
-XCBIAS ciref cvrefp cvrefn cbias_ota cbias vdd 0 cleduty_bias
+XCBIAS ciref cvrefp cvrefn cbias_ota cbias cvocm vdd 0 cleduty_bias
 XCDAC cout coutb cvrefp cvrefn cdacp cdacn vdd 0 cleduty_dac
 XCFIX ccm cvrefp cvrefn ciref ctest_en cout vdd 0 bench_fixture
 RCDACP cdacp ccm 1
@@ -64,9 +64,11 @@ RCDACN cdacn ccm 1
 CCBOTA cbias_ota 0 4p
 
 * integrator outputs modelled by 100 ohm sources, symmetric about vocm
-.param held_level = {vrefp-0.2}
-VCINP cinp_src 0 dc {held_level} ac 1 pwl(0 {vrefp-0.2} 4u {vrefp+0.2})
-BCINN cinn_src 0 v = {2*vrefp} - v(cinp_src)
+* the OTA's output common mode, three 50 mV units below vrefp
+.param vocm = {vrefp - 0.3*(vrefp - vrefn)}
+.param held_level = {vocm-0.2}
+VCINP cinp_src 0 dc {held_level} ac 1 pwl(0 {vocm-0.2} 4u {vocm+0.2})
+BCINN cinn_src 0 v = {2*vocm} - v(cinp_src)
 RCINP cinp_src cinp 100
 RCINN cinn_src cinn 100
 .nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.05} v(xcmp.y)={vdd-1.0}
@@ -103,7 +105,7 @@ op
 
 * bias nodes do not depend on the latch state, so the first solution's values
 * are exact guesses for the second
-let guess = v(xint.bias_cmp)
+let guess = v(xint.xbias.replica_gate)
 alterparam guess_bias = $&guess
 let guess = v(xint.xbias.amp_drain)
 alterparam guess_amp = $&guess
@@ -115,7 +117,7 @@ let guess = v(xint.xbias.source_a)
 alterparam guess_source_a = $&guess
 let guess = v(xint.xbias.source_b)
 alterparam guess_source_b = $&guess
-let guess = v(xint.xcmp.tail_gate)
+let guess = v(xint.bias_cmp)
 alterparam guess_tail_gate = $&guess
 let guess = v(xint.xcmp.source_p)
 alterparam guess_source_p = $&guess
@@ -125,8 +127,8 @@ reset
 op
 
 * the held state, which measure.noise checks through the records below
-let offset_p = 1000*abs(v(outp)-v(vrefp))
-let offset_n = 1000*abs(v(outn)-v(vrefp))
+let offset_p = 1000*abs(v(outp)-v(xint.vocm))
+let offset_n = 1000*abs(v(outn)-v(xint.vocm))
 let out_offset_mv = offset_p
 if offset_n gt offset_p
   let out_offset_mv = offset_n

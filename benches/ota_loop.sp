@@ -51,9 +51,9 @@ LDCN   dcn   vgn   1g
 .param guess_source_p = 0.4  guess_source_n = 0.3
 .nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.05} v(xint.xcmp.y)={vdd-1.0}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
-+ v(xint.bias_cmp)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
++ v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
-+ v(xint.xbias.source_b)={guess_source_b} v(xint.xcmp.tail_gate)={guess_tail_gate}
++ v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
 .nodeset v(outp)={vcm+0.25} v(outn)={vcm+0.25} v(drvp)={vcm+0.25} v(drvn)={vcm+0.25} v(vgp)={vcm} v(vgn)={vcm}
 .nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
@@ -87,7 +87,7 @@ op
 
 * bias nodes do not depend on the latch state, so the first solution's values
 * are exact guesses for the second
-let guess = v(xint.bias_cmp)
+let guess = v(xint.xbias.replica_gate)
 alterparam guess_bias = $&guess
 let guess = v(xint.xbias.amp_drain)
 alterparam guess_amp = $&guess
@@ -99,7 +99,7 @@ let guess = v(xint.xbias.source_a)
 alterparam guess_source_a = $&guess
 let guess = v(xint.xbias.source_b)
 alterparam guess_source_b = $&guess
-let guess = v(xint.xcmp.tail_gate)
+let guess = v(xint.bias_cmp)
 alterparam guess_tail_gate = $&guess
 let guess = v(xint.xcmp.source_p)
 alterparam guess_source_p = $&guess
@@ -108,8 +108,8 @@ alterparam guess_source_n = $&guess
 reset
 op
 
-let offset_p = 1000*abs(v(outp)-v(vrefp))
-let offset_n = 1000*abs(v(outn)-v(vrefp))
+let offset_p = 1000*abs(v(outp)-v(xint.vocm))
+let offset_n = 1000*abs(v(outn)-v(xint.vocm))
 let out_offset_mv = offset_p
 if offset_n gt offset_p
   let out_offset_mv = offset_n

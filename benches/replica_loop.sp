@@ -5,6 +5,9 @@ Cleduty replica loop gain by Tian probe
 
 .param inject = 1
 
+* the OTA's output common mode, three 50 mV units below vrefp
+.param vocm = {vrefp - 0.3*(vrefp - vrefn)}
+
 * ==============================================================================
 * Supplies, references and bias current
 * ==============================================================================
@@ -22,16 +25,16 @@ IIREF    0 iref 10u
 RIREF    iref 0 10meg
 CIREF    iref 0 1p
 
-XBIAS iref vrefp vrefn bias_ota bias_cmp vdd 0 cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd 0 cleduty_bias
 
 * ==============================================================================
 * Comparator as the tail load
 * ==============================================================================
 
 * inputs outside the window so that the latch holds one state
-VINP inp_src 0 {vrefp+0.2}
+VINP inp_src 0 {vocm+0.2}
 RINP inp_src inp 500
-VINN inn_src 0 {vrefp-0.2}
+VINN inn_src 0 {vocm-0.2}
 RINN inn_src inn 500
 
 XCMP inp inn out outb bias_cmp vdd 0 cleduty_comparator

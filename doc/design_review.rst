@@ -135,3 +135,113 @@ waits for its bench.
      - A loop probe in the replica loop, loaded by the comparator's tail, and
        a project row of at least 55 degrees at every corner.
      - ``replica_loop`` and row replica_phase_margin
+
+3 Review of the first circuit
+=============================
+
+The first loop on transistors was reviewed from its netlists, its benches and
+a whole run of the continuous integration, and the zero-input loop at tt was
+run again with its inner nodes saved. The findings below were fixed in the
+plan, and the table gives the run that now covers each. A finding marked
+pending stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The 30-sample mismatch run at tt spread f0 by 6.4% (sigma), so about a
+       third of slow parts would run under 3.5 MHz.
+     - major
+     - The replica's pair and loads are long for matching and share the
+       comparator's common mode (design notes 4.9), and f0 is centred on
+       4.95 MHz. Project row frequency_mismatch.
+     - ``limit_cycle`` with 30 samples at ss_hot and at ff_cold
+   * - F2
+     - The comparator delay at 10 mV beyond the trip point missed 3 ns, and
+       the bench gave one number.
+     - major
+     - The bench prints the delay of each stage and the kickback. The third
+       attempt and its figures are in design notes 4.7. The row still misses.
+     - ``comparator`` in ``signoff/cleduty.toml`` and
+       ``signoff/comparator.toml``; pending
+   * - F3
+     - The pair's margin while the input approaches a trip was 44 mV at
+       ss_hot.
+     - minor
+     - The pair now holds 159 mV, but the tail halves lose theirs (design
+       notes 4.10).
+     - ``comparator_margin`` in ``signoff/margins.toml``; pending
+   * - F4
+     - The DAC switch node jumps beyond its references at every edge, and the
+       charge reaches the virtual grounds at a rate that follows f.
+     - minor
+     - The charge per edge is measured once at tt and ss_hot (design notes
+       2.2).
+     - ``limit_cycle`` record of the switch node, measure.glitch
+   * - F5
+     - ``make plots`` needed matplotlib, which the requirements did not name.
+     - minor
+     - ``requirements.txt`` names it.
+     - ``make plots`` in a fresh environment
+
+4 Cases from a reading of the changed plan
+==========================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A test-mode row that compares the registers with the same pwm cannot
+       see a switch that does not short, a leak or a dead loop.
+     - major
+     - The bench checks both registers against the pass window and the duty
+       from exact pwm edges.
+     - pending: ``testmode`` bench (item testmode_duty)
+   * - G2
+     - The start-up loop record ended 7 us after the ramp, so settling late
+       inside the 10 us limit was misjudged.
+     - minor
+     - The loop record runs to 13 us, and measure.startup refuses a record
+       that settles only inside its closing stretch.
+     - ``startup``
+   * - G3
+     - At 2.5% sigma the 60 samples of frequency_mismatch pass for only about
+       half the seeds.
+     - major
+     - The mismatch sigma of f0 is budgeted at 1.9%.
+     - ``limit_cycle`` samples at ss_hot and ff_cold
+   * - G4
+     - model_frequency at 3.5 to 7 MHz fails a model within its 5% of a
+       circuit within its limits.
+     - minor
+     - model_frequency holds 3.33 to 7.35 MHz.
+     - pending: ``model_zero`` bench (item model_frequency)
+   * - G5
+     - A window that ends inside a high phase adds up to a quarter period, so
+       a good part at exactly 5 MHz failed the pass window.
+     - minor
+     - The window is WINDOW/2 plus or minus (period_count + WINDOW/(4
+       period_count) + 1).
+     - pending: controller bench
+   * - G6
+     - No bench was named for replica_phase_margin.
+     - minor
+     - The replica_loop bench.
+     - ``replica_loop``
+   * - G7
+     - The time budget did not state its calibration or the faults' reruns.
+     - minor
+     - The calibration is stated and the model fault aims at model_zero.
+     - CPU table in the README

@@ -27,13 +27,13 @@ XSW inp inn rinp rinn vcm test_en vdd vss cleduty_testsw
 XRINP rinp vgp vss sky130_fd_pr__res_high_po w=1 l=47.7 mult=1
 XRINN rinn vgn vss sky130_fd_pr__res_high_po w=1 l=47.7 mult=1
 
-* C: 4.6 pF in four 24 um units, top plate on the virtual ground; with
-* 16 kohm and the 300 mV trip it centres the limit cycle between its limits
-XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=4 m=4
-XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=24 l=24 mult=4 m=4
+* C: 4.5 pF in four 23.6 um units, top plate on the virtual ground; with
+* 16 kohm and the 280 mV trip it centres the limit cycle between its limits
+XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 mult=4 m=4
+XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 mult=4 m=4
 
-* integrator amplifier, output common mode from vrefp
-XOTA vgp vgn drvp drvn outp outn vrefp bias_ota vdd vss cleduty_ota
+* integrator amplifier, output common mode from the bias divider
+XOTA vgp vgn drvp drvn outp outn vocm bias_ota vdd vss cleduty_ota
 
 * comparator, its buffer drives pwm and the DAC alike
 XCMP outp outn pwm pwmb bias_cmp vdd vss cleduty_comparator
@@ -42,7 +42,7 @@ XCMP outp outn pwm pwmb bias_cmp vdd vss cleduty_comparator
 XDAC pwm pwmb vrefp vrefn vgp vgn vdd vss cleduty_dac
 
 * bias generator
-XBIAS iref vrefp vrefn bias_ota bias_cmp vdd vss cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd vss cleduty_bias
 
 * ==============================================================================
 * Estimated wire loads

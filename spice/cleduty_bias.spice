@@ -2,14 +2,17 @@
 * cleduty_bias.spice    OTA bias and comparator replica loop
 * ------------------------------------------------------------------------------
 *
-* The replica is the comparator's degenerated pair and latch load at about a
-* tenth of its current, with its gates 0.3 V apart (vrefp and a tap of the
-* vrefp - vrefn divider). drain_a compares RA's current with four times RB's,
-* and the loop sets the tail bias at which the two are equal, so the trip
-* point follows RDEG and the reference rather than mobility. bias_cmp is the
-* loop's high-impedance node and holds its dominant pole.
+* The replica is the comparator's degenerated pair and latch load, with its
+* gates 0.3 V apart (vrefp and a tap of the vrefp - vrefn divider) at the
+* comparator's input common mode vocm. drain_a compares RA's current with four
+* times RB's, and the loop sets the tail bias at which the two are equal, so
+* the trip point follows RDEG and the reference rather than mobility.
+* replica_gate is the loop's high-impedance node and holds its dominant pole,
+* and bias_cmp is its filtered copy for the comparator's tail halves. vocm also
+* sets the integrator's output common mode, so the replica and the comparator
+* share one operating point.
 
-.subckt cleduty_bias iref vrefp vrefn bias_ota bias_cmp vdd vss
+.subckt cleduty_bias iref vrefp vrefn bias_ota bias_cmp vocm vdd vss
 
 * ==============================================================================
 * OTA unit
@@ -23,11 +26,12 @@ XRO iref bias_ota vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 * Reference step
 * ==============================================================================
 
-* ten equal units, tap six units below vrefp
+* ten equal units, 50 mV each: vocm three units below vrefp at the replica's
+* common mode, tap six units below for the replica's 0.3 V step
 XRD1 vrefp step1 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD2 step1 step2 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD3 step2 step3 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD4 step3 step4 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD3 step2 vocm vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD4 vocm step4 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD5 step4 step5 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD6 step5 tap vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD7 tap step7 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
@@ -39,11 +43,12 @@ XRD10 step9 vrefn vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 * Replica pair and latch load
 * ==============================================================================
 
-* RA is half a comparator finger. RB is twice as wide, so that RA cannot win
-* with both tails in triode, which would otherwise hold bias_cmp at the rail
-* at ss_cold.
-XRA drain_a vrefp source_a vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
-XRB drain_b tap source_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+* Long and wide for matching, because the replica's offset moves both trip
+* points and so the limit-cycle frequency. RB is twice RA, so that RA cannot
+* win with both tails in triode, which would otherwise hold replica_gate at the
+* rail at ss_cold.
+XRA drain_a vrefp source_a vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+XRB drain_b tap source_b vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
 
 * eight comparator RDEG units in series
 XRR1 source_a degeneration1 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
@@ -56,12 +61,14 @@ XRR7 degeneration6 degeneration7 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
 XRR8 degeneration7 source_b vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
 
 * one comparator tail finger a side
-XMTA source_a bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMTB source_b bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+XMTA source_a replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+XMTB source_b replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
 
-* diode on the low side, four diodes' worth of cross device on the high side
-XPD drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=1 m=1
-XPC drain_a drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 mult=4 m=4
+* diode on the low side, four diodes' worth of cross device on the high side,
+* at the comparator loads' current density but four times their length, for
+* matching
+XPD drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XPC drain_a drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
 
 * ==============================================================================
 * Error amplifier
@@ -75,10 +82,19 @@ XPG amp_drain drain_a vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9
 XNB amp_drain bias_ota vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 mult=1 m=1
 
 * stability bench opens the loop across this resistor
-XRL amp_drain bias_cmp vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
+XRL amp_drain replica_gate vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
 
 * dominant pole, in parallel with the comparator and replica tail gates
-XCB bias_cmp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
+XCB replica_gate vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
+
+* ==============================================================================
+* Tail-gate filter
+* ==============================================================================
+
+* The replica loop's own noise would move the trip point at full strength, so
+* the comparator's tail gates see it through a pole near 500 kHz.
+XRF replica_gate bias_cmp vss sky130_fd_pr__res_high_po w=0.35 l=270 mult=1
+XCF bias_cmp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=1
 
 * ==============================================================================
 * Start-up
@@ -87,8 +103,8 @@ XCB bias_cmp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 * weak pull-up, a few hundred nA
 XSP start vss vdd vdd sky130_fd_pr__pfet_01v8 L=8 W=0.42 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 mult=1 m=1
 * releases once the tail gate passes its threshold
-XSN start bias_cmp vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-* kick current into bias_cmp
-XSI vdd start bias_cmp vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
+XSN start replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
+* kick current into replica_gate
+XSI vdd start replica_gate vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=1 m=1
 
 .ends cleduty_bias

@@ -49,10 +49,11 @@ XM8  outn    bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  
 * Miller compensation
 * ==============================================================================
 
-* About 570 ohm, just above 1/gm of the second stage. A larger value puts the
-* zero under the crossing at ss_cold, where the poly is high and gm5 is high.
-XRZP stage1p millerp  vss sky130_fd_pr__res_high_po w=2 l=2.3 mult=1
-XRZN stage1n millern  vss sky130_fd_pr__res_high_po w=2 l=2.3 mult=1
+* About 630 ohm, above 1/gm of the second stage even where low poly meets hot
+* devices (ff at 1.62 V and 125 C), where 570 ohm left 54 deg. A larger value
+* puts the zero under the crossing at ss_cold, where the poly and gm5 are high.
+XRZP stage1p millerp  vss sky130_fd_pr__res_high_po w=2 l=2.7 mult=1
+XRZN stage1n millern  vss sky130_fd_pr__res_high_po w=2 l=2.7 mult=1
 * 6 pF against 3 mS puts the crossing in the integrator near 65 MHz at tt;
 * bottom plate on the output
 XCCP millerp outp sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 mult=1 m=1
