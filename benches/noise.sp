@@ -39,16 +39,27 @@ LDCN   dcn   vgn   1g
 .option itl1=500
 .param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
 .param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
-.param guess_source_p = 0.4  guess_source_n = 0.3
-.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.05} v(xint.xcmp.y)={vdd-1.0}
+.param guess_source_p = 0.25  guess_source_n = 0.2
+.param guess_x = {vdd-0.05}  guess_y = {vdd-1.3}
+.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={guess_x} v(xint.xcmp.y)={guess_y}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
 + v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
 + v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
-.nodeset v(outp)={vrefp-0.15} v(outn)={vrefp-0.15} v(vgp)={vcm} v(vgn)={vcm}
-.nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
-.nodeset v(xint.xota.drain1p)=0.5 v(xint.xota.drain1n)=0.5
+.nodeset v(outp)={vcm+0.1} v(outn)={vcm+0.1} v(vgp)={vcm} v(vgn)={vcm}
+.param guess_stage1p = {vdd-0.7}  guess_stage1n = {vdd-0.7}  guess_loadgate = {vdd-0.8}
+.param guess_ota_tail = 0.3  guess_drain1p = 0.5  guess_drain1n = 0.5
+.nodeset v(xint.xota.stage1p)={guess_stage1p} v(xint.xota.stage1n)={guess_stage1n}
++ v(xint.xota.loadgate)={guess_loadgate} v(xint.xota.tail)={guess_ota_tail}
++ v(xint.xota.drain1p)={guess_drain1p} v(xint.xota.drain1n)={guess_drain1n}
+
+* The first solution is taken with y pulled down by 50 uA, which leaves the
+* out-low branch the only one; its latch nodes then guide the second, unpulled
+* solution. Without it Newton can fall back on gmin stepping, which ignores
+* the nodesets and finds the balanced point.
+.param kick = 50u
+IKICK xint.xcmp.y 0 dc {kick}
 
 * ==============================================================================
 * Comparator alone, near its upper trip point on the low branch
@@ -71,11 +82,11 @@ VCINP cinp_src 0 dc {held_level} ac 1 pwl(0 {vocm-0.2} 4u {vocm+0.2})
 BCINN cinn_src 0 v = {2*vocm} - v(cinp_src)
 RCINP cinp_src cinp 100
 RCINN cinn_src cinn 100
-.nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.05} v(xcmp.y)={vdd-1.0}
+.nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.05} v(xcmp.y)={vdd-1.3}
 + v(xcmp.rail_p)=0 v(xcmp.rail_n)={vdd} v(xcmp.drive_p)={vdd} v(xcmp.drive_n)=0
-+ v(cbias)={guess_bias} v(xcbias.amp_drain)={guess_amp} v(xcbias.drain_a)={guess_drain_a}
++ v(xcbias.replica_gate)={guess_bias} v(xcbias.amp_drain)={guess_amp} v(xcbias.drain_a)={guess_drain_a}
 + v(xcbias.drain_b)={guess_drain_b} v(xcbias.source_a)={guess_source_a}
-+ v(xcbias.source_b)={guess_source_b} v(xcmp.tail_gate)={guess_tail_gate}
++ v(xcbias.source_b)={guess_source_b} v(cbias)={guess_tail_gate}
 + v(xcmp.source_p)={guess_source_p} v(xcmp.source_n)={guess_source_n}
 
 * ==============================================================================
@@ -123,6 +134,23 @@ let guess = v(xint.xcmp.source_p)
 alterparam guess_source_p = $&guess
 let guess = v(xint.xcmp.source_n)
 alterparam guess_source_n = $&guess
+let guess = v(xint.xcmp.x)
+alterparam guess_x = $&guess
+let guess = v(xint.xcmp.y)
+alterparam guess_y = $&guess
+let guess = v(xint.xota.stage1p)
+alterparam guess_stage1p = $&guess
+let guess = v(xint.xota.stage1n)
+alterparam guess_stage1n = $&guess
+let guess = v(xint.xota.loadgate)
+alterparam guess_loadgate = $&guess
+let guess = v(xint.xota.tail)
+alterparam guess_ota_tail = $&guess
+let guess = v(xint.xota.drain1p)
+alterparam guess_drain1p = $&guess
+let guess = v(xint.xota.drain1n)
+alterparam guess_drain1n = $&guess
+alterparam kick = 0
 reset
 op
 

@@ -48,16 +48,27 @@ LDCN   dcn   vgn   1g
 .option itl1=500
 .param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
 .param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
-.param guess_source_p = 0.4  guess_source_n = 0.3
-.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={vdd-0.05} v(xint.xcmp.y)={vdd-1.0}
+.param guess_source_p = 0.25  guess_source_n = 0.2
+.param guess_x = {vdd-0.05}  guess_y = {vdd-1.3}
+.nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={guess_x} v(xint.xcmp.y)={guess_y}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
 + v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
 + v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
-.nodeset v(outp)={vcm+0.25} v(outn)={vcm+0.25} v(drvp)={vcm+0.25} v(drvn)={vcm+0.25} v(vgp)={vcm} v(vgn)={vcm}
-.nodeset v(xint.xota.stage1p)={vdd-0.7} v(xint.xota.stage1n)={vdd-0.7} v(xint.xota.loadgate)={vdd-0.8} v(xint.xota.tail)=0.3
-.nodeset v(xint.xota.drain1p)=0.5 v(xint.xota.drain1n)=0.5
+.nodeset v(outp)={vcm+0.1} v(outn)={vcm+0.1} v(drvp)={vcm+0.1} v(drvn)={vcm+0.1} v(vgp)={vcm} v(vgn)={vcm}
+.param guess_stage1p = {vdd-0.7}  guess_stage1n = {vdd-0.7}  guess_loadgate = {vdd-0.8}
+.param guess_ota_tail = 0.3  guess_drain1p = 0.5  guess_drain1n = 0.5
+.nodeset v(xint.xota.stage1p)={guess_stage1p} v(xint.xota.stage1n)={guess_stage1n}
++ v(xint.xota.loadgate)={guess_loadgate} v(xint.xota.tail)={guess_ota_tail}
++ v(xint.xota.drain1p)={guess_drain1p} v(xint.xota.drain1n)={guess_drain1n}
+
+* The first solution is taken with y pulled down by 50 uA, which leaves the
+* out-low branch the only one; its latch nodes then guide the second, unpulled
+* solution. Without it Newton can fall back on gmin stepping, which ignores
+* the nodesets and finds the balanced point.
+.param kick = 50u
+IKICK xint.xcmp.y 0 dc {kick}
 
 * ==============================================================================
 * Loop probes
@@ -105,6 +116,23 @@ let guess = v(xint.xcmp.source_p)
 alterparam guess_source_p = $&guess
 let guess = v(xint.xcmp.source_n)
 alterparam guess_source_n = $&guess
+let guess = v(xint.xcmp.x)
+alterparam guess_x = $&guess
+let guess = v(xint.xcmp.y)
+alterparam guess_y = $&guess
+let guess = v(xint.xota.stage1p)
+alterparam guess_stage1p = $&guess
+let guess = v(xint.xota.stage1n)
+alterparam guess_stage1n = $&guess
+let guess = v(xint.xota.loadgate)
+alterparam guess_loadgate = $&guess
+let guess = v(xint.xota.tail)
+alterparam guess_ota_tail = $&guess
+let guess = v(xint.xota.drain1p)
+alterparam guess_drain1p = $&guess
+let guess = v(xint.xota.drain1n)
+alterparam guess_drain1n = $&guess
+alterparam kick = 0
 reset
 op
 
@@ -138,10 +166,10 @@ let margin_xm5  = 1000*(abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) 
 let margin_xm6  = 1000*(abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let margin_xm7  = 1000*(abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xm8  = 1000*(abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xma1 = 1000*(abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xma2 = 1000*(abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xmb1 = 1000*(abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xmb2 = 1000*(abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xma1 = 1000*(abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xma2 = 1000*(abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xmb1 = 1000*(abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xmb2 = 1000*(abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin_xmta = 1000*(abs(@m.xint.xota.xmta.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmta.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmtb = 1000*(abs(@m.xint.xota.xmtb.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmtb.msky130_fd_pr__nfet_01v8[vdsat]))
 let margin_xmd1 = 1000*(abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))

@@ -59,8 +59,8 @@ CWPWMB outb     0 20f
 * In series between the second-stage drain and the tail mirror diode. The
 * resistor that joins them in the cell is opened in the control section, so
 * the probe carries the loop alone.
-VPROBE xbias.amp_drain bias_cmp dc 0 ac {inject}
-IPROBE 0 bias_cmp dc 0 ac {1-inject}
+VPROBE xbias.amp_drain xbias.replica_gate dc 0 ac {inject}
+IPROBE 0 xbias.replica_gate dc 0 ac {1-inject}
 
 .control
 set num_threads=1
@@ -69,9 +69,9 @@ option noinit
 * voltage injection
 alter @r.xbias.xrl.rhead[resistance] = 1e15
 alter @r.xbias.xrl.rbody[resistance] = 1e15
-save v(bias_cmp) i(VPROBE)
+save v(xbias.replica_gate) i(VPROBE)
 ac dec 40 10 10g
-let voltage_run = v(bias_cmp)
+let voltage_run = v(xbias.replica_gate)
 let current_run = i(VPROBE)
 set voltage_plot = "$curplot"
 
@@ -80,11 +80,11 @@ alterparam inject = 0
 reset
 alter @r.xbias.xrl.rhead[resistance] = 1e15
 alter @r.xbias.xrl.rbody[resistance] = 1e15
-save v(bias_cmp) i(VPROBE)
+save v(xbias.replica_gate) i(VPROBE)
 ac dec 40 10 10g
 let v1 = {$voltage_plot}.voltage_run
 let i1 = {$voltage_plot}.current_run
-let v2 = v(bias_cmp)
+let v2 = v(xbias.replica_gate)
 let i2 = i(VPROBE)
 
 * return ratio, positive for negative feedback at low frequency

@@ -4,9 +4,15 @@ startup: whole loop after a 1 us supply ramp, bias generator alone after 100 us
 * ------------------------------------------------------------------------------
 *
 * Two circuits share the deck and each runs with the other's supply held at
-* zero. The bias generator alone is judged against the comparator tail current
-* of the running loop, so a replica loop resting in a wrong state fails even
-* when it has settled.
+* zero. The bias generator alone is judged against the tail current of the
+* running loop, so a replica loop resting in a wrong state fails even when it
+* has settled.
+*
+* The current judged is that of the replica's tail XMTA in cleduty_bias, whose
+* gate the comparator's tail halves follow. The comparator's own devices are
+* renumbered once its extracted layout replaces the schematic, and the bias
+* generator stays a schematic. The column keeps the name i_cmp_tail that the
+* post script is given.
 
 .include spice/cleduty.spice
 .include benches/fixture.spice
@@ -27,22 +33,21 @@ VDD vdd 0 pwl(0 0 1u {vdd*loop_on})
 * Bias generator alone, 100 us ramp
 * ==============================================================================
 
-XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvdd 0 cleduty_bias
+XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm bvdd 0 cleduty_bias
 XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
 VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
 
-* the comparator is the bias generator's load, held on its low branch; its
-* tail half XM0P carries the current that is compared
+* the comparator is the bias generator's load, held on its low branch
 XBCMP bcinp bcinn bpwm bpwmb bbias_cmp bvdd 0 cleduty_comparator
 XBDAC bpwm bpwmb bvrefp bvrefn bvcm bvcm bvdd 0 cleduty_dac
-VBCINP bcinp_src 0 {vrefp-0.1}
+VBCINP bcinp_src bvocm -0.1
 RBCINP bcinp_src bcinp 500
-VBCINN bcinn_src 0 {vrefp+0.1}
+VBCINN bcinn_src bvocm 0.1
 RBCINN bcinn_src bcinn 500
 
 * the OTA is the other load, its 80 mirror gates on bias_ota; its inputs sit
 * at vcm and its outputs are free, which changes nothing in its bias branch
-XBOTA bvgp bvgn bouta boutb bouta boutb bvrefp bbias_ota bvdd 0 cleduty_ota
+XBOTA bvgp bvgn bouta boutb bouta boutb bvocm bvrefp bbias_ota bvdd 0 cleduty_ota
 RBVGP bvcm bvgp 100
 RBVGN bvcm bvgn 100
 
@@ -55,17 +60,18 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save v(pwm) @m.xdut.xloop.xcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
-tran 0.1n 8u
-let i_cmp_tail = @m.xdut.xloop.xcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
+* 13 us, so that the closing stretch lies beyond the 10 us limit
+save v(pwm) @m.xdut.xloop.xbias.xmta.msky130_fd_pr__nfet_01v8[id]
+tran 0.1n 13u
+let i_cmp_tail = @m.xdut.xloop.xbias.xmta.msky130_fd_pr__nfet_01v8[id]
 wrdata startup_loop.txt i_cmp_tail v(pwm)
 
 alterparam loop_on = 0
 alterparam bias_on = 1
 reset
-save @m.xbcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
+save @m.xbias.xmta.msky130_fd_pr__nfet_01v8[id]
 tran 10n 110u
-let i_cmp_tail = @m.xbcmp.xm0p.msky130_fd_pr__nfet_01v8[id]
+let i_cmp_tail = @m.xbias.xmta.msky130_fd_pr__nfet_01v8[id]
 wrdata startup_bias.txt i_cmp_tail
 .endc
 .end

@@ -58,7 +58,9 @@ def main(argv):
     figures = []
     latest = 0.0
 
-    # Limit-cycle period, against the closing stretch's mean period
+    # Limit-cycle period, against the closing stretch's mean period. A record
+    # that settles only inside that stretch is refused, because the stretch then
+    # gives no final value.
     time = loop["time"]
     closing = periods(time, loop[settings.pwm], time[-1] - stretch, settings.min_periods)
     final_period = float(np.mean(closing.period))
@@ -67,6 +69,11 @@ def main(argv):
     outside = np.flatnonzero(np.abs(every.period - final_period)
                              > settings.tolerance * final_period)
     period_settle = every.start[0] if len(outside) == 0 else every.stop[outside[-1]]
+    closing_start = time[-1] - stretch
+    if period_settle > closing_start:
+        raise MeasureError(
+            f"the limit-cycle period settles only at {period_settle * 1e6:.4g} us, inside "
+            f"the loop record's closing stretch from {closing_start * 1e6:.4g} us")
     period_settle = max(float(period_settle) - loop_ramp, 0.0)
     figures.append(("period_settle_us", period_settle * 1e6))
     figures.append(("final_freq_mhz", 1e-6 / final_period))
@@ -77,6 +84,10 @@ def main(argv):
     for index, name in enumerate(settings.current):
         reference = closing_mean(time, loop[name], stretch)
         in_loop = settle_time(time, loop[name], reference, settings.tolerance, loop_ramp)
+        if in_loop > closing_start:
+            raise MeasureError(
+                f"{name} settles only at {in_loop * 1e6:.4g} us, inside the loop "
+                f"record's closing stretch from {closing_start * 1e6:.4g} us")
         try:
             alone = settle_time(bias["time"], bias[name], reference, settings.tolerance,
                                 bias_ramp)

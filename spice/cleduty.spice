@@ -33,7 +33,7 @@ XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 mult=4 m=4
 XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 mult=4 m=4
 
 * integrator amplifier, output common mode from the bias divider
-XOTA vgp vgn drvp drvn outp outn vocm bias_ota vdd vss cleduty_ota
+XOTA vgp vgn drvp drvn outp outn vocm vrefp bias_ota vdd vss cleduty_ota
 
 * comparator, its buffer drives pwm and the DAC alike
 XCMP outp outn pwm pwmb bias_cmp vdd vss cleduty_comparator

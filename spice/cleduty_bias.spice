@@ -43,32 +43,32 @@ XRD10 step9 vrefn vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 * Replica pair and latch load
 * ==============================================================================
 
-* Long and wide for matching, because the replica's offset moves both trip
-* points and so the limit-cycle frequency. RB is twice RA, so that RA cannot
-* win with both tails in triode, which would otherwise hold replica_gate at the
-* rail at ss_cold.
-XRA drain_a vrefp source_a vss sky130_fd_pr__nfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=1 m=1
-XRB drain_b tap source_b vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+* The replica is twice a comparator side (RA 16 um against four 2 um fingers)
+* at about its current density, because its offset moves both trip points and
+* so the limit-cycle frequency. RB is twice RA, so that RA cannot win with both tails in triode,
+* which would otherwise hold replica_gate at the rail at ss_cold.
+XRA drain_a vrefp source_a vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
+XRB drain_b tap source_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=1 m=1
 
-* eight comparator RDEG units in series
-XRR1 source_a degeneration1 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR2 degeneration1 degeneration2 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR3 degeneration2 degeneration3 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR4 degeneration3 degeneration4 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR5 degeneration4 degeneration5 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR6 degeneration5 degeneration6 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR7 degeneration6 degeneration7 vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
-XRR8 degeneration7 source_b vss sky130_fd_pr__res_high_po w=1 l=6 mult=1
+* eight comparator RDEG lengths in series, 16 um wide for the replica's current
+XRR1 source_a degeneration1 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR2 degeneration1 degeneration2 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR3 degeneration2 degeneration3 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR4 degeneration3 degeneration4 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR5 degeneration4 degeneration5 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR6 degeneration5 degeneration6 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR7 degeneration6 degeneration7 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
+XRR8 degeneration7 source_b vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
 
-* one comparator tail finger a side
-XMTA source_a replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
-XMTB source_b replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=1 m=1
+* 80 um a side, so the comparator's 56 um tail halves carry 0.7 of the
+* replica's current
+XMTA source_a replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 mult=1 m=1
+XMTB source_b replica_gate vss vss sky130_fd_pr__nfet_01v8 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 mult=1 m=1
 
 * diode on the low side, four diodes' worth of cross device on the high side,
-* at the comparator loads' current density but four times their length, for
-* matching
-XPD drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XPC drain_a drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1.4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=4 m=4
+* at the comparator loads' length and current density
+XPD drain_b drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=1 m=1
+XPC drain_a drain_b vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=4 m=4
 
 * ==============================================================================
 * Error amplifier

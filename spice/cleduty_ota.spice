@@ -6,11 +6,11 @@
 * output drains and the integrator outputs. Its error amplifier drives the
 * first-stage load gates through a diode a quarter of one load.
 *
-* The input pair is cascoded by lvt devices whose gates sit on vocm. Both are
-* lvt at the same current density, so the pair keeps about 0.1 V over vdsat at
-* every corner as long as vocm stays near 1.15 V.
+* The input pair is cascoded by lvt devices whose gates sit on vcasc (vrefp,
+* 1.15 V). Both are lvt at the same current density, so the pair keeps about
+* 0.1 V over vdsat at every corner.
 
-.subckt cleduty_ota inp inn outp outn senp senn vocm bias vdd vss
+.subckt cleduty_ota inp inn outp outn senp senn vocm vcasc bias vdd vss
 
 * ==============================================================================
 * First stage
@@ -20,8 +20,8 @@
 XM1  drain1p inp      tail    vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20 ad=29   as=31.9  pd=205.8 ps=226.38 mult=1 m=1
 XM2  drain1n inn      tail    vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20 ad=29   as=31.9  pd=205.8 ps=226.38 mult=1 m=1
 * cascodes at the pair's current density, for the first-stage gain
-XMC1 stage1p vocm     drain1p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=10 ad=14.5 as=17.4  pd=102.9 ps=123.48 mult=1 m=1
-XMC2 stage1n vocm     drain1n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=10 ad=14.5 as=17.4  pd=102.9 ps=123.48 mult=1 m=1
+XMC1 stage1p vcasc    drain1p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=10 ad=14.5 as=17.4  pd=102.9 ps=123.48 mult=1 m=1
+XMC2 stage1n vcasc    drain1n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=10 ad=14.5 as=17.4  pd=102.9 ps=123.48 mult=1 m=1
 * tail, 300 uA from thirty bias units
 XMT  tail    bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=30 m=30
 * Keep 10 uA in each cascode when the pair is off. Without it the first stage
@@ -64,11 +64,12 @@ XCCN millern outn sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 mult=1 m=1
 * ==============================================================================
 
 * Two pairs compare each output with vocm. Narrow, so that their gm keeps the
-* loop crossing near 20 MHz, under the load-gate pole.
-XMA1 loadgate senp    cmtaila vss sky130_fd_pr__nfet_01v8     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-XMA2 cmref    vocm    cmtaila vss sky130_fd_pr__nfet_01v8     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-XMB1 loadgate senn    cmtailb vss sky130_fd_pr__nfet_01v8     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-XMB2 cmref    vocm    cmtailb vss sky130_fd_pr__nfet_01v8     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
+* loop crossing near 20 MHz, under the load-gate pole; lvt, so that their tail
+* sinks keep their headroom with vocm at 1.0 V.
+XMA1 loadgate senp    cmtaila vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
+XMA2 cmref    vocm    cmtaila vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
+XMB1 loadgate senn    cmtailb vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
+XMB2 cmref    vocm    cmtailb vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
 * 40 uA each, so the diode carries a quarter of one load at balance
 XMTA cmtaila  bias    vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=4 m=4
 XMTB cmtailb  bias    vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=4 m=4

@@ -17,7 +17,8 @@ def rise(time, ramp, tau, final=FINAL):
     return final * (1 - np.exp(-np.clip(time - ramp, 0, None) / tau))
 
 
-def loop_record(records, folder, tau=LOOP_TAU, slow_periods=6, name="startup_loop.txt"):
+def loop_record(records, folder, tau=LOOP_TAU, slow_periods=6, name="startup_loop.txt",
+                step_us=None):
     # Six long periods of 1.3 T after the ramp, then T; long steps keep the file small
     time = records.grid(10e-6, 0.15e-9)
     rising = list(LOOP_RAMP + 1.3 * PERIOD * np.arange(slow_periods + 1))
@@ -25,7 +26,10 @@ def loop_record(records, folder, tau=LOOP_TAU, slow_periods=6, name="startup_loo
     rising = np.array([instant for instant in rising if instant < time[-1] - PERIOD])
     falling = rising + 0.5 * np.diff(np.append(rising, rising[-1] + PERIOD))
     pwm = records.square(time, rising, falling, 0.0, 1.8, 0.4e-9)
-    records.write(folder / name, {"time": time, "i_tail": rise(time, LOOP_RAMP, tau),
+    current = rise(time, LOOP_RAMP, tau)
+    if step_us is not None:
+        current[time < step_us * 1e-6] *= 0.92
+    records.write(folder / name, {"time": time, "i_tail": current,
                                   "i_unit": np.full_like(time, 10e-6), "v(pwm)": pwm})
     return rising
 
@@ -72,6 +76,26 @@ def test_period_sets_the_time(records, command, run_folder):
     result = command("startup", arguments())
     assert result.code == 0, result.err
     assert result.figures["settle_us"] == pytest.approx((rising[20] - LOOP_RAMP) * 1e6, rel=1e-6)
+
+
+def test_period_settling_in_closing_stretch_fails(records, command, run_folder):
+    # The last long period ends at 8.8 us, inside the closing stretch from 8.5 us
+    loop_record(records, run_folder, slow_periods=30)
+    bias_record(records, run_folder)
+    result = command("startup", arguments())
+    assert result.code == 1
+    assert "period settles only at 8.8 us, inside the loop record's closing stretch" \
+        in result.err
+
+
+def test_current_settling_in_closing_stretch_fails(records, command, run_folder):
+    # 8% low until 8.7 us, inside the closing stretch from 8.5 us
+    loop_record(records, run_folder, step_us=8.7)
+    bias_record(records, run_folder)
+    result = command("startup", arguments())
+    assert result.code == 1
+    assert "i_tail settles only at 8.7 us, inside the loop record's closing stretch" \
+        in result.err
 
 
 def test_bias_stuck_low_fails(records, command, run_folder):
