@@ -38,6 +38,42 @@ NMOS also carries 0.9 V of body bias. Widening to 40 um and 100 um brought it to
 at mid-range, and it is counted in Rin. The duty nonlinearity it causes is part
 of the linearity bench's figure.
 
+2.2 DAC switch-node glitch
+--------------------------
+
+At every edge the DAC switch nodes overshoot the references through the
+switches' gate-drain capacitance, by up to 0.39 V above vrefp and 0.28 V below
+vrefn at tt (0.33 V and 0.24 V at ss_hot), and the charge goes through Rdac into
+the virtual grounds. It was measured on the schematic by ``measure.glitch`` from
+zero-input records of the limit_cycle deck run with a 0.02 ns maximum time step
+at tt and ss_hot, before the comparator was drawn. The bench's own 0.1 ns step
+resolves the 0.2 ns spike poorly and gave about 30% less charge. Each edge is
+compared with a step between the node's settled levels at its own mid-level
+crossing, from 1 ns before to 4 ns after, and the area is divided by Rdac
+(15.87 kohm at tt, 18.95 kohm at ss_hot).
+
+The table below gives the mean charge per edge into the virtual ground.
+
+==========================================================  =========  =========
+switch-node edge                                            tt         ss_hot
+==========================================================  =========  =========
+falling (p side at pwm rising, n side at pwm falling)       2.02 fC    2.35 fC
+rising                                                      -1.04 fC   -1.17 fC
+net per period, one side                                    0.97 fC    1.18 fC
+net per period, p minus n                                   -0.010 fC  0.016 fC
+==========================================================  =========  =========
+
+The net charge of a side is under 1.2 fC per period against about 3 pC of DAC
+charge. The two sides switch in opposite directions at every edge, so their nets
+cancel in the differential integrator to within the measurement's resolution of
+about 0.01 fC. The net charge times f times Rin acts as an input error. Because
+f follows f0 (1 - (Vin / 0.5 V)^2), the error is an offset that falls with the
+square of the input. Over the linearity bench's inputs of -0.3 to 0.3 V, a term
+in Vin^2 departs from its best-fit line by 0.18 of its value at zero input. Even
+a single side's net charge without the cancellation gives 78 uV at tt and
+83 uV at ss_hot at zero input, and 0.0015 % FS of bow. That is under 0.3 % of
+the 0.5 % FS limit, so the glitch needs no fix.
+
 3 OTA
 =====
 

@@ -49,6 +49,14 @@ def margin(frequency, gain):
     share = log_magnitude[0] / (log_magnitude[0] - log_magnitude[1])
     crossing = np.exp(log_frequency[0] + share * (log_frequency[1] - log_frequency[0]))
     phase_at = phase[index] + share * (phase[index + 1] - phase[index])
+
+    # A loop whose phase rises through 0 on its way to the crossing (a right
+    # half-plane pole, say) unwraps to a lead; one full turn is taken off, so
+    # that the margin is the angle to -180 degrees rather than over 180.
+    if phase_at <= -360:
+        raise MeasureError(f"the phase at the crossing is {phase_at:.4g} deg, past a full turn")
+    if phase_at > 0:
+        phase_at -= 360
     return 180 + phase_at, crossing
 
 

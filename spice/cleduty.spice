@@ -27,10 +27,10 @@ XSW inp inn rinp rinn vcm test_en vdd vss cleduty_testsw
 XRINP rinp vgp vss sky130_fd_pr__res_high_po w=1 l=47.7 mult=1
 XRINN rinn vgn vss sky130_fd_pr__res_high_po w=1 l=47.7 mult=1
 
-* C: 4.5 pF in four 23.6 um units, top plate on the virtual ground; with
-* 16 kohm and the 280 mV trip it centres the limit cycle between its limits
-XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 mult=4 m=4
-XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=23.6 l=23.6 mult=4 m=4
+* C: 5.0 pF in four 24.9 um units, top plate on the virtual ground; with
+* 16 kohm and the 265 mV trip it centres the limit cycle between its limits
+XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=4 m=4
+XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=24.9 l=24.9 mult=4 m=4
 
 * integrator amplifier, output common mode from the bias divider
 XOTA vgp vgn drvp drvn outp outn vocm vrefp bias_ota vdd vss cleduty_ota

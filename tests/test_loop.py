@@ -148,3 +148,29 @@ def test_missing_column_fails(records, command, run_folder):
     result = command("loop", ["loop.txt=pm_deg"])
     assert result.code == 1
     assert "no column 't_im'" in result.err
+
+
+def synthetic(phase_start, phase_stop):
+    # |T| falls from 100 to 0.01 over the sweep, the phase moves linearly in
+    # log f, so the crossing sits at 100 kHz with the phase halfway
+    def loop(frequency):
+        position = np.log(frequency / FREQUENCY[0]) / np.log(FREQUENCY[-1] / FREQUENCY[0])
+        magnitude = 100.0 ** (1 - 2 * position)
+        phase = np.radians(phase_start + (phase_stop - phase_start) * position)
+        return magnitude * np.exp(1j * phase)
+    return loop
+
+
+def test_phase_lead_is_taken_one_turn_down(records, command, run_folder):
+    name = write_loop(records, run_folder / "loop.txt", synthetic(0.0, 400.0))
+    result = command("loop", [f"{name}=pm_deg"])
+    assert result.code == 0, result.err
+    assert result.figures["pm_deg"] == pytest.approx(20.0, abs=0.5)
+    assert result.figures["pm_deg_ugf_mhz"] == pytest.approx(0.1, rel=0.01)
+
+
+def test_phase_past_a_full_turn_fails(records, command, run_folder):
+    name = write_loop(records, run_folder / "loop.txt", synthetic(0.0, -800.0))
+    result = command("loop", [f"{name}=pm_deg"])
+    assert result.code != 0
+    assert "full turn" in result.err
