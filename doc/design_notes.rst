@@ -227,7 +227,11 @@ its drain pulled down by its diode load. Its drain-source margin is then
 -156 mV at ss_hot and -121 mV at ss_cold, although it is 44 to 136 mV while the
 input approaches the next trip. Passing the rule there needs the pair's
 overdrive plus the load's to stay under about 0.58 V at ss_cold, which forces
-wide, slow loads. It stands in ``signoff/pending``.
+wide, slow loads. The rule applies to the approach to a trip, where the
+margin is now 201 mV or more (note 4.10). With vocm at 1.0 V the margin just
+after a trip is -2 mV at ss_hot and 7 mV at ss_cold; it is printed as
+margin_far_mv, and the kickback that follows a trip is measured by the
+comparator bench (3.1 mV at ss_hot and 4.5 mV at tt on the extracted core).
 
 4.9 Frequency spread from the replica
 ------------------------------------
@@ -251,28 +255,31 @@ RDEG, tails, pair, the rest    under 0.6% each
 =============================  ========
 
 The replica's 0.5 um loads have a threshold sigma of 26 mV and set the
-replica's current ratio directly. The replica pair now has L = 1 um at four
-times the width (RA 4 um, RB 8 um), and the loads L = 1.4 um and W = 2 um, at
-the same width to length ratio as before. The replica also sat at a common
-mode of 1.0 V while the comparator saw 1.15 V, so the integrator's output
-common mode vocm now comes from the divider tap at 1.0 V, and both run at one
-operating point. The width's sigma fell to 2.0% at tt, and the whole loop with
-the extracted comparator runs at 3.55 to 3.75 MHz over 30 samples at ss_hot
-(sigma 1.30%), inside the 1.9% budget.
+replica's current ratio directly. The replica also sat at a common mode of
+1.0 V while the comparator saw 1.15 V, so the integrator's output common mode
+vocm now comes from the divider tap at 1.0 V, and both run at one operating
+point. The replica itself is now sixteen times its first width at the same
+lengths and current density (RA 16 um, RB 32 um, loads 8 um, tails 80 um, the
+RDEG chain 16 um wide), which costs 0.36 mA and gives a width sigma of 2.4% at
+tt in the scratch run. A replica of longer devices at the old current (pair
+L = 1 um, loads L = 1.4 um) matched as well but failed in the replica loop
+(note 4.12). The whole loop with the extracted comparator then runs as the
+README gives for the frequency_mismatch row.
 
 4.10 Saturation margin with vocm at 1.0 V
 -----------------------------------------
 
-With the comparator's input at 1.0 V the input pair keeps 159 mV over Vdsat at
-ss_hot while the input approaches a trip (44 mV before), but the tail halves
-lose it: their source sits about 0.15 V lower, and they run 52 mV (ss_hot)
-and 38 mV (ss_cold) into triode. The sum of the two margins is set by vdd, the
-loads' Vsg and the two Vdsat, not by the common mode, and it is about 110 mV at
-ss_hot, so no common mode gives both devices 50 mV. Wider or shorter tails gave
-back 40 to 70 mV but brought the replica's second state at ss_cold back (note
-4.11) or doubled the tails' mismatch. The tails in slight triode still set the
+With the comparator's input at 1.0 V the input pair keeps 201 mV over Vdsat
+at ss_hot while the input approaches a trip (44 mV before), and -2 mV just
+after a trip (-156 mV before). The tail halves lose theirs: their source sits
+about 0.15 V lower, and they keep -22 mV at ss_hot and 0.6 mV at ss_cold
+(comparator_margin bench of ``signoff/margins.toml``). The sum of the two margins is set by vdd, the loads' Vsg and
+the two Vdsat, not by the common mode, and it is about 110 mV at ss_hot, so no
+common mode gives both devices 50 mV. Wider or shorter tails gave back 40 to
+70 mV but brought the replica's second state at ss_cold back (note 4.11) or
+doubled the tails' mismatch. The tails in slight triode still set the
 current, because the replica's tails sit at the same Vds, and the trip points
-track (note 4.9). The row comparator_margin stands in ``signoff/pending``.
+track. The row comparator_margin stands in ``signoff/pending``.
 
 4.11 Replica's second state with wider tails
 --------------------------------------------
@@ -281,6 +288,29 @@ Tail halves of 112 um (replica tails 10 um) or of L = 0.5 um, tried for
 headroom, gave an operating point at ss_cold with replica_gate at the supply,
 both replica tails in deep triode and drain_b at 0.07 V, the state of note 4.5.
 The tails stay at W = 56 um, L = 1 um, with the replica's at 5 um.
+
+4.12 Replica loop with long replica devices
+-------------------------------------------
+
+The first matching fix lengthened the replica (pair L = 1 um, loads
+L = 1.4 um and W = 2 um) at its old current. The replica loop bench then gave
+55 degrees at tt and 22 degrees at ff_cold, and at ss_hot its operating point
+sat in the state of note 4.5, with replica_gate at the supply. The loads' gate
+area grew sixteen times at the same current, which put the pole of the PD to
+PC mirror near 130 kHz, inside the loop, and the mirrored path is one of the
+two that the loop takes the difference of. A wider replica at the
+comparator's own lengths keeps that pole where it was, and the loop holds 78
+to 96 degrees.
+
+4.13 OTA with vocm at 1.0 V
+---------------------------
+
+The OTA's cascode gates sat on vocm. With vocm at 1.0 V the input pair kept
+-3 mV over Vdsat at tt, and the CMFB pairs' tail sinks left saturation, so the
+outputs sat 13.8 mV from vocm at ss_hot and the held benches refused their
+operating point. The cascodes now take vrefp (1.15 V) on their own port vcasc,
+and the CMFB pairs are lvt. The pair keeps 92 mV or more and the outputs lie
+within 4.2 mV of vocm at every corner.
 
 5 Benches and measurements
 ==========================
@@ -340,6 +370,43 @@ gave 1.4 mV of trip-level noise. The noise that moves an edge is the latch-node
 noise over the low-frequency gain, so measure.noise now weights every density at
 the comparator input by the comparator's gain relative to 1 kHz.
 
+5.8 Device probes on the extracted comparator
+---------------------------------------------
+
+Extraction renumbers the comparator's devices, so the comparator bench's
+margin table and the start-up bench's tail-current probe voided every run on
+the drawn core. The margin table moved to the comparator_margin bench of
+``signoff/margins.toml``, which keeps the schematic, and the start-up bench now
+judges the replica tail XMTA of ``cleduty_bias``, whose gate the comparator's
+tail halves follow through the filter.
+
+5.9 Replica loop probe left behind by the filter
+------------------------------------------------
+
+When the tail-gate filter moved into ``cleduty_bias``, bias_cmp became the
+filtered output, and the replica loop bench's probe, still on bias_cmp, broke
+the loop behind the filter. It gave 3 to 20 degrees. The probe now sits on
+replica_gate, the loop's own node.
+
+5.10 Held benches on the balanced point again
+---------------------------------------------
+
+With vocm at 1.0 V the nodesets of the noise and loop benches no longer led
+Newton to the comparator's out-low branch, and true gmin stepping found the
+balanced point with pwm and pwmb both low. The first solution is now taken
+with 50 uA pulling the latch node y down, which leaves one branch, and its
+latch and OTA nodes become the nodesets of the second solution, taken without
+the pull. With 100 uA Newton failed at ss_cold, and with 20 uA the first
+solution could still land on the out-high branch.
+
+5.11 Phase margin over 180 degrees
+----------------------------------
+
+``measure.loop`` took the margin from the unwrapped phase, and a loop whose
+phase rose through 0 before its crossing (the OTA with its Miller capacitors
+crossed) read 379.9 degrees and passed. The margin is now taken within one
+turn, and a phase past a full turn of lag is refused.
+
 6 Loop figures
 ==============
 
@@ -389,4 +456,22 @@ The 30-sample mismatch run of the limit-cycle bench at tt spreads the frequency
 from 4.41 to 5.65 MHz (sigma 0.32 MHz), mostly through the comparator's trip
 points. The limit_cycle_frequency row is judged at the corners without
 mismatch, where it holds 3.67 to 6.51 MHz, so a slow part at ss_hot has about
-one sigma of room above 3.5 MHz.
+one sigma of room above 3.5 MHz. Note 4.9 gives the cause and the fix, and the
+project row frequency_mismatch now holds every sample at ss_hot and ff_cold.
+
+7 Layout
+========
+
+7.1 Wiring capacitance on the latch nodes
+-----------------------------------------
+
+The first drawn comparator put 22 fF of wiring on each of x and y and 22 fF on
+each pair source, against 3 fF and 2 fF in the schematic's estimate, because
+the latch nets ran on long metal 3 trunks to their labels. Its extracted delay
+was 4.11 ns at tt and 5.37 ns at ss_hot. The core was redrawn with the loads
+flipped over the upper pair row, one short link between the two channels and
+the supplies dropped straight to their taps, which brought x and y to 10.3 and
+9.8 fF, the sources to 15 fF and the cell from 2375 to 1724 um2. The
+remaining capacitance on x and y is mostly the devices' own diffusion and gate
+wiring.
+
