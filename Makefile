@@ -6,7 +6,7 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CORNER     ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: run test pytest signoff layout plots clean
+.PHONY: run test pytest signoff layout crossings plots clean
 
 # ==============================================================================
 # Main job: the loop at one corner
@@ -41,6 +41,16 @@ signoff: layout
 # KLayout's Python module lives in the tools' own interpreter
 layout:
 	$(PYTHON_EXE) layout/cleduty_comparator.py
+
+# ==============================================================================
+# Range crossings, outside CI
+# ==============================================================================
+
+crossings: layout
+	@status=0; \
+	signoff run crossings/cleduty_crossings.toml -j 4 --out build/crossings || status=1; \
+	python3 crossings/table.py build/crossings --benches; \
+	exit $$status
 
 # ==============================================================================
 # Datasheet plots
