@@ -9,6 +9,7 @@ Cleduty comparator trip points, delay by stage, kickback and noise
 .param inside  = 0.1
 .param beyond  = 0.01
 .param noise_vd = 0
+.param ramp     = 4u
 
 * the OTA's output common mode, three 50 mV units below vrefp
 .param vocm = {vrefp - 0.3*(vrefp - vrefn)}
@@ -39,37 +40,39 @@ XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd_bias 0 cleduty_bias
 * Input drive
 * ==============================================================================
 
-* Integrator outputs around vocm, 500 ohm each. Up to 8 us the input
-* ramps -0.4 V to 0.4 V and back for the trip points. From 8 us it holds well
+* Integrator outputs around vocm, 500 ohm each. The input ramps -0.4 V to
+* 0.4 V and back, over 4 us each way for the trip points, then holds well
 * inside the window and steps 10 mV beyond each trip point with 100 ps edges.
+* The step run shortens the ramps to 10 ns, because its 20 ps time step would
+* otherwise cross the whole 8 us again.
 VINP inp_src 0 dc {vocm+noise_vd/2} ac 1 pwl(
-+ 0        {vocm-0.2}
-+ 4u       {vocm+0.2}
-+ 8u       {vocm-0.2}
-+ 8.1u     {vocm-0.2}
-+ 8.11u    {vocm+(trip_hi-inside)/2}
-+ 8.4u     {vocm+(trip_hi-inside)/2}
-+ 8.4001u  {vocm+(trip_hi+beyond)/2}
-+ 8.6u     {vocm+(trip_hi+beyond)/2}
-+ 8.61u    {vocm+0.2}
-+ 8.7u     {vocm+0.2}
-+ 8.71u    {vocm+(trip_lo+inside)/2}
-+ 9u       {vocm+(trip_lo+inside)/2}
-+ 9.0001u  {vocm+(trip_lo-beyond)/2} )
++ 0                 {vocm-0.2}
++ {ramp}            {vocm+0.2}
++ {2*ramp}          {vocm-0.2}
++ {2*ramp+0.1u}     {vocm-0.2}
++ {2*ramp+0.11u}    {vocm+(trip_hi-inside)/2}
++ {2*ramp+0.4u}     {vocm+(trip_hi-inside)/2}
++ {2*ramp+0.4001u}  {vocm+(trip_hi+beyond)/2}
++ {2*ramp+0.6u}     {vocm+(trip_hi+beyond)/2}
++ {2*ramp+0.61u}    {vocm+0.2}
++ {2*ramp+0.7u}     {vocm+0.2}
++ {2*ramp+0.71u}    {vocm+(trip_lo+inside)/2}
++ {2*ramp+1u}       {vocm+(trip_lo+inside)/2}
++ {2*ramp+1.0001u}  {vocm+(trip_lo-beyond)/2} )
 VINN inn_src 0 dc {vocm-noise_vd/2} pwl(
-+ 0        {vocm+0.2}
-+ 4u       {vocm-0.2}
-+ 8u       {vocm+0.2}
-+ 8.1u     {vocm+0.2}
-+ 8.11u    {vocm-(trip_hi-inside)/2}
-+ 8.4u     {vocm-(trip_hi-inside)/2}
-+ 8.4001u  {vocm-(trip_hi+beyond)/2}
-+ 8.6u     {vocm-(trip_hi+beyond)/2}
-+ 8.61u    {vocm-0.2}
-+ 8.7u     {vocm-0.2}
-+ 8.71u    {vocm-(trip_lo+inside)/2}
-+ 9u       {vocm-(trip_lo+inside)/2}
-+ 9.0001u  {vocm-(trip_lo-beyond)/2} )
++ 0                 {vocm+0.2}
++ {ramp}            {vocm-0.2}
++ {2*ramp}          {vocm+0.2}
++ {2*ramp+0.1u}     {vocm+0.2}
++ {2*ramp+0.11u}    {vocm-(trip_hi-inside)/2}
++ {2*ramp+0.4u}     {vocm-(trip_hi-inside)/2}
++ {2*ramp+0.4001u}  {vocm-(trip_hi+beyond)/2}
++ {2*ramp+0.6u}     {vocm-(trip_hi+beyond)/2}
++ {2*ramp+0.61u}    {vocm-0.2}
++ {2*ramp+0.7u}     {vocm-0.2}
++ {2*ramp+0.71u}    {vocm-(trip_lo+inside)/2}
++ {2*ramp+1u}       {vocm-(trip_lo+inside)/2}
++ {2*ramp+1.0001u}  {vocm-(trip_lo-beyond)/2} )
 RINP inp_src inp 500 noisy=0
 RINN inn_src inn 500 noisy=0
 
@@ -135,30 +138,32 @@ echo "trip_lo_mv = $&trip_lo_mv"
 
 alterparam trip_hi = $up
 alterparam trip_lo = $down
+alterparam ramp = 10n
 reset
 save v(inp) v(inn) v(inp_src) v(inn_src) v(out) v(outb) i(VDDCMP) i(VDDBIAS)
 + v(xdut.x) v(xdut.y) v(xdut.rail_p)
-* the ramps again and the steps, at most 20 ps a step: the crawl past the trip
-* point is slow and its length depends on the step size above that
-tran 10p 9.2u 7.9u 20p
+* at most 20 ps a step: the crawl past the trip point is slow and its length
+* depends on the step size above that; the steps start 20 ns later than the
+* times below name relative to the ramps' end
+tran 10p 1.22u 0 20p
 let vd = v(inp) - v(inn)
 let latch = v(xdut.x) - v(xdut.y)
 
-meas tran in_rise   when vd=$up      rise=1 from=8.399u
-meas tran out_rise  when v(out)=$mid     rise=1 from=8.399u
-meas tran outb_fall when v(outb)=$mid    fall=1 from=8.399u
-meas tran in_fall   when vd=$down    fall=1 from=8.999u
-meas tran out_fall  when v(out)=$mid     fall=1 from=8.999u
-meas tran outb_rise when v(outb)=$mid    rise=1 from=8.999u
+meas tran in_rise   when vd=$up      rise=1 from=0.419u
+meas tran out_rise  when v(out)=$mid     rise=1 from=0.419u
+meas tran outb_fall when v(outb)=$mid    fall=1 from=0.419u
+meas tran in_fall   when vd=$down    fall=1 from=1.019u
+meas tran out_fall  when v(out)=$mid     fall=1 from=1.019u
+meas tran outb_rise when v(outb)=$mid    rise=1 from=1.019u
 let delay_rise_ns = (out_rise - in_rise)*1e9
 let delay_fall_ns = (out_fall - in_fall)*1e9
 
 * stage by stage: input to latch flip, latch to the current-comparing stage's
 * output, that output to out
-meas tran latch_fall when latch=0         fall=1 from=8.399u
-meas tran rail_rise  when v(xdut.rail_p)=$mid rise=1 from=8.399u
-meas tran latch_rise when latch=0         rise=1 from=8.999u
-meas tran rail_fall  when v(xdut.rail_p)=$mid fall=1 from=8.999u
+meas tran latch_fall when latch=0         fall=1 from=0.419u
+meas tran rail_rise  when v(xdut.rail_p)=$mid rise=1 from=0.419u
+meas tran latch_rise when latch=0         rise=1 from=1.019u
+meas tran rail_fall  when v(xdut.rail_p)=$mid fall=1 from=1.019u
 let latch_rise_ns  = (latch_fall - in_rise)*1e9
 let stage_rise_ns  = (rail_rise - latch_fall)*1e9
 let buffer_rise_ns = (out_rise - rail_rise)*1e9
@@ -175,8 +180,8 @@ echo "buffer_fall_ns = $&buffer_fall_ns"
 * kickback: what a trip puts on the integrator outputs through their 500 ohm,
 * differential, over the 20 ns after each step
 let kick = abs(vd - (v(inp_src) - v(inn_src)))
-meas tran kick_rise max kick from=8.4002u to=8.42u
-meas tran kick_fall max kick from=9.0002u to=9.02u
+meas tran kick_rise max kick from=0.4202u to=0.44u
+meas tran kick_fall max kick from=1.0202u to=1.04u
 let kickback_mv = max(kick_rise, kick_fall)*1000
 echo "kickback_mv = $&kickback_mv"
 let delay_ns = max(delay_rise_ns, delay_fall_ns)
@@ -189,8 +194,8 @@ echo "delay_ns = $&delay_ns"
 echo "edge_skew_ns = $&edge_skew_ns"
 
 * supply currents, settled inside the window
-meas tran cmp_supply  avg i(VDDCMP)  from=8.3u to=8.39u
-meas tran bias_supply avg i(VDDBIAS) from=8.3u to=8.39u
+meas tran cmp_supply  avg i(VDDCMP)  from=0.32u to=0.41u
+meas tran bias_supply avg i(VDDBIAS) from=0.32u to=0.41u
 let cmp_current_ua  = -cmp_supply*1e6
 let bias_current_ua = -bias_supply*1e6
 echo "cmp_current_ua = $&cmp_current_ua"

@@ -42,7 +42,7 @@ def limit_cycle():
                  linewidth=1)
     axes[1].set_ylabel("DAC p side (V)")
     axes[1].set_xlabel("time (us)")
-    figure.suptitle("Zero-input limit cycle, tt, schematic")
+    figure.suptitle("Zero-input limit cycle, tt, comparator extracted")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "limit_cycle_tt.png", dpi=90)
 
@@ -64,7 +64,7 @@ def transfer():
     axes[1].plot(level, error, "o-", color="tab:red")
     axes[1].set_ylabel("error (% FS)")
     axes[1].set_xlabel("differential input (V)")
-    figure.suptitle("Duty against DC input, tt, schematic")
+    figure.suptitle("Duty against DC input, tt, comparator extracted")
     figure.tight_layout()
     figure.savefig(ROOT / "doc" / "transfer_tt.png", dpi=90)
 
