@@ -216,8 +216,11 @@ takes the headroom that the saturation rule needs at 1.62 V. The lowest
 figure within the 0.9 mW that the comparator may add (3.17 ns) still misses
 2.5 ns on the schematic and leaves the pair 229 mV into triode. The design
 keeps RDEG at 6 um. On the extracted first layout the bench gives 4.11 ns at
-tt and 5.37 ns at ss_hot, with 22 fF of wiring on each latch node. The row
-stands in ``signoff/pending`` with this third attempt and its best figure.
+tt and 5.37 ns at ss_hot, with 22 fF of wiring on each latch node, and on the
+compacted layout with the final replica (note 4.9) 3.71 ns at tt, 2.53 ns at
+ff_cold, 3.32 ns at ss_cold and 5.02 ns at ss_hot (continuous-integration run
+on commit d60d9dd). The row stands in ``signoff/pending`` with this third
+attempt and its best figure.
 
 4.8 Input pair out of saturation after a trip
 ---------------------------------------------
@@ -231,7 +234,8 @@ wide, slow loads. The rule applies to the approach to a trip, where the
 margin is now 201 mV or more (note 4.10). With vocm at 1.0 V the margin just
 after a trip is -2 mV at ss_hot and 7 mV at ss_cold; it is printed as
 margin_far_mv, and the kickback that follows a trip is measured by the
-comparator bench (3.1 mV at ss_hot and 4.5 mV at tt on the extracted core).
+comparator bench (2.8 to 5.9 mV over the corners, 4.1 mV at tt, on the
+extracted core).
 
 4.9 Frequency spread from the replica
 ------------------------------------
@@ -263,8 +267,13 @@ lengths and current density (RA 16 um, RB 32 um, loads 8 um, tails 80 um, the
 RDEG chain 16 um wide), which costs 0.36 mA and gives a width sigma of 2.4% at
 tt in the scratch run. A replica of longer devices at the old current (pair
 L = 1 um, loads L = 1.4 um) matched as well but failed in the replica loop
-(note 4.12). The whole loop with the extracted comparator then runs as the
-README gives for the frequency_mismatch row.
+(note 4.12). C was then recentred (four 24.9 um units) for 4.95 MHz between
+ss_hot and ff_cold. The whole loop with the extracted comparator runs at 3.74
+to 4.02 MHz over 30 samples at ss_hot and 6.16 to 6.64 MHz over 30 at ff_cold
+(sigma 1.95% and 2.0%, continuous-integration run on commit d60d9dd). That is
+a little over the 1.9% budget, but the corners spread by 1.65 rather than the
+1.78 the budget assumed, so each end keeps about 10% of room, and the
+frequency_mismatch row holds every sample.
 
 4.10 Saturation margin with vocm at 1.0 V
 -----------------------------------------
