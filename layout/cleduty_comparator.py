@@ -733,15 +733,19 @@ def draw():
     buses, rails, well = [], [], []
     y = 0.0
 
+    def nmos_row(name, y):
+        # a row on its own vss tap, with its channel above it
+        islands, width = rows[name]
+        y_rail = draw_tap(-half, half, y, False)
+        rails.append((y_rail, "vss"))
+        y += TAP_HEIGHT + tap_gap(islands)
+        stubs = []
+        y = draw_row(islands, width, y, 0.0, stubs, ("vss",))
+        stubs = to_rail(stubs, "vss", y_rail)
+        return draw_channel(stubs, y, channel_order(stubs, ROWS[name][2]), buses) + ROW_GAP
+
     # tail
-    islands, width = rows["tail"]
-    y_rail = draw_tap(-half, half, y, False)
-    rails.append((y_rail, "vss"))
-    y += TAP_HEIGHT + tap_gap(islands)
-    stubs = []
-    y = draw_row(islands, width, y, 0.0, stubs, ("vss",))
-    stubs = to_rail(stubs, "vss", y_rail)
-    y = draw_channel(stubs, y, channel_order(stubs, ROWS["tail"][2]), buses) + ROW_GAP
+    y = nmos_row("tail", y)
 
     # rdeg, its channel shared with the sources and gates of pair_1
     rails.append((draw_tap(-half, half, y, False), "vss"))
@@ -803,14 +807,7 @@ def draw():
     well.append(y)
     y += ROW_GAP + WELL_GAP
 
-    islands, width = rows["n_out"]
-    y_rail = draw_tap(-half, half, y, False)
-    rails.append((y_rail, "vss"))
-    y += TAP_HEIGHT + tap_gap(islands)
-    stubs = []
-    y = draw_row(islands, width, y, 0.0, stubs, ("vss",))
-    stubs = to_rail(stubs, "vss", y_rail)
-    y = draw_channel(stubs, y, channel_order(stubs, ROWS["n_out"][2]), buses) + ROW_GAP
+    y = nmos_row("n_out", y)
 
     draw_trunks(buses, rails, y)
 
