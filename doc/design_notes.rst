@@ -241,7 +241,8 @@ extracted core).
 ------------------------------------
 
 The 30-sample mismatch run spread the zero-input frequency by 6.4% (sigma) at
-tt. A run of the bias generator and comparator alone, 30 seeds at tt, gave the
+tt. A scratch run of the bias generator and comparator alone on the schematic,
+30 seeds at tt, gave the
 spread of the hysteresis width, which the frequency follows, with the mismatch
 of one device group at a time. The sky130 models scale each device's mismatch
 by 1/sqrt(w l mult), so a group was switched off by a huge ``mult`` in a
@@ -415,6 +416,15 @@ solution could still land on the out-high branch.
 phase rose through 0 before its crossing (the OTA with its Miller capacitors
 crossed) read 379.9 degrees and passed. The margin is now taken within one
 turn, and a phase past a full turn of lag is refused.
+
+5.12 Comparator configuration held on its schematic item
+--------------------------------------------------------
+
+The first clean-clone run failed in ``signoff/comparator.toml``: its bench
+also instantiates the bias generator and the DAC, which are not drawn, so
+signoff holds the delay row on a second item, comparator_delay/schematic,
+which the pending list did not name. The item is now listed beside the row,
+with the same figure, and the second run passed.
 
 6 Loop figures
 ==============

@@ -174,7 +174,7 @@ pending stands in ``signoff/pending``.
      - The pair's margin while the input approaches a trip was 44 mV at
        ss_hot.
      - minor
-     - The pair now holds 159 mV, but the tail halves lose theirs (design
+     - The pair now holds 201 mV, but the tail halves lose theirs (design
        notes 4.10).
      - ``comparator_margin`` in ``signoff/margins.toml``; pending
    * - F4
@@ -183,7 +183,8 @@ pending stands in ``signoff/pending``.
      - minor
      - The charge per edge is measured once at tt and ss_hot (design notes
        2.2).
-     - ``limit_cycle`` record of the switch node, measure.glitch
+     - one-off runs of measure.glitch on limit_cycle records at tt and ss_hot,
+       outside CI (design notes 2.2)
    * - F5
      - ``make plots`` needed matplotlib, which the requirements did not name.
      - minor
