@@ -6,13 +6,13 @@ CONFIGS    := $(wildcard signoff/*.toml)
 CORNER     ?= tt
 PYTHON_EXE ?= python3
 
-.PHONY: run test pytest signoff layout crossings plots clean
+.PHONY: run test pytest signoff layout rtl crossings plots clean
 
 # ==============================================================================
 # Main job: the loop at one corner
 # ==============================================================================
 
-run: layout
+run: layout model
 	signoff sim signoff/cleduty.toml limit_cycle --corner $(CORNER) --samples 0
 	signoff sim signoff/cleduty.toml linearity --corner $(CORNER)
 
@@ -25,7 +25,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: layout
+signoff: layout model rtl
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -43,20 +43,53 @@ layout:
 	$(PYTHON_EXE) layout/cleduty_comparator.py
 
 # ==============================================================================
+# Behavioural model
+# ==============================================================================
+
+.PHONY: model
+
+# signoff loads the compiled model, so CI makes it before any sign-off run
+model: build/model/cleduty_apwm.osdi
+
+build/model/cleduty_apwm.osdi: model/cleduty_apwm.va
+	mkdir -p build/model
+	openvaf model/cleduty_apwm.va -o build/model/cleduty_apwm.osdi
+
+# ==============================================================================
 # Range crossings, outside CI
 # ==============================================================================
 
-crossings: layout
+crossings: layout model
 	@status=0; \
 	signoff run crossings/cleduty_crossings.toml -j 4 --out build/crossings || status=1; \
 	python3 crossings/table.py build/crossings --benches; \
 	exit $$status
 
 # ==============================================================================
+# Controller bench and flow
+# ==============================================================================
+
+.PHONY: controller flow
+
+# the testmode bench runs the controller in ngspice through this build
+rtl: build/rtl/testmode.vvp
+
+build/rtl/testmode.vvp: benches/testmode_counter.sv rtl/cleduty_counter.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+controller:
+	signoff sim signoff/cleduty.toml controller --out build/controller
+
+flow:
+	signoff sim signoff/cleduty.toml flow --out build/flow
+
+# ==============================================================================
 # Datasheet plots
 # ==============================================================================
 
-plots: layout
+plots: layout model
+	signoff sim signoff/cleduty.toml noise --corner tt
 	python3 doc/plots.py
 	$(PYTHON_EXE) doc/layout_plot.py
 

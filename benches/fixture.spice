@@ -6,7 +6,7 @@
 * References, bias current and the pwm load
 * ==============================================================================
 
-.subckt bench_fixture vcm vrefp vrefn iref test_en pwm vdd vss
+.subckt bench_references vcm vrefp vrefn iref vdd vss
 * reference buffers, 20 ohm each
 VVCM vcm_src vss {vcm}
 RVCM vcm_src vcm 20
@@ -19,6 +19,10 @@ RVREFN vrefn_src vrefn 20
 IIREF vss iref 10u
 RIREF iref vss 10meg
 CIREF iref vss 1p
+.ends bench_references
+
+.subckt bench_fixture vcm vrefp vrefn iref test_en pwm vdd vss
+XREF vcm vrefp vrefn iref vdd vss bench_references
 
 * test_en from a logic driver with 1 kohm output resistance
 VTEST test_src vss 0

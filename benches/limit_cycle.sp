@@ -26,7 +26,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
-tran 0.1n 6u
+* 0.2 ns steps halve the cost of the 94 runs against 0.1 ns, and moved the
+* frequency by 0.02% and the offset by 0.03 mV at tt and ss_hot
+tran 0.2n 6u
 wrdata pwm.txt v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
 .endc
 .end

@@ -58,7 +58,7 @@ A finding marked pending has no covering run yet, and its item stands in
      - A shunt gate alone cannot short an input driven through 100 ohm.
      - major
      - Series gates open in test mode and shunt gates tie the Rin ends to vcm.
-     - pending: ``testmode`` bench
+     - ``testmode`` at four corners, source at +0.3 V (testmode_duty)
    * - DR6
      - A circuit fault that moves the model moves its parameters too, so model
        agreement never fails.
@@ -75,7 +75,7 @@ A finding marked pending has no covering run yet, and its item stands in
        which biases high_count by one count per period.
      - minor
      - The pass window allows one count per counted period.
-     - pending: controller bench
+     - ``controller`` (cases at exactly 5 MHz with both phases)
    * - DR9
      - The noise table mixed ss_hot and typical RC.
      - minor
@@ -87,8 +87,7 @@ A finding marked pending has no covering run yet, and its item stands in
 
 A second reading of the plan and the specification, without simulation, raised
 the four cases below. Each case whose part exists was checked with the shortest
-run that could show it, and the table gives the outcome. The test-mode case
-waits for its bench.
+run that could show it, and the table gives the outcome.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +117,9 @@ waits for its bench.
      - major
      - The test-mode bench takes the duty from exact pwm edge times and fails
        unless it lies within 1% of 50% with the source at +0.3 V.
-     - pending: ``testmode`` bench (item testmode_duty)
+     - ``testmode`` (testmode_duty). A one-off run at tt with test_en held
+       low at the IP gave count_error 0 but a duty of 0.801, so the row
+       failed as intended.
    * - R3
      - A bias generator resting in its low-current state after a slow ramp
        settles at once to its own wrong value and passes a start-up row that
@@ -208,8 +209,9 @@ pending stands in ``signoff/pending``.
        see a switch that does not short, a leak or a dead loop.
      - major
      - The bench checks both registers against the pass window and the duty
-       from exact pwm edges.
-     - pending: ``testmode`` bench (item testmode_duty)
+       from exact pwm edges, and raises start 4 us after the supply ramp.
+     - ``testmode`` (testmode_duty, testmode_period_count,
+       testmode_high_count)
    * - G2
      - The start-up loop record ended 7 us after the ramp, so settling late
        inside the 10 us limit was misjudged.
@@ -235,7 +237,7 @@ pending stands in ``signoff/pending``.
      - minor
      - The window is WINDOW/2 plus or minus (period_count + WINDOW/(4
        period_count) + 1).
-     - pending: controller bench
+     - ``controller`` (5 MHz cases with the window ending in either phase)
    * - G6
      - No bench was named for replica_phase_margin.
      - minor

@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure.edges import periods
+from measure.noise import load
 from measure.table import read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +70,61 @@ def transfer():
     figure.savefig(ROOT / "doc" / "transfer_tt.png", dpi=90)
 
 
+# ==============================================================================
+# Frequency against DC input
+# ==============================================================================
+
+def frequency():
+    measured = []
+    for index in range(len(LEVELS)):
+        data = record("linearity", f"pwm_{index}.txt")
+        measured.append(periods(data["time"], data["v(pwm)"], 4.0e-6, 4).mean_frequency * 1e-6)
+    level = np.array(LEVELS)
+    centre = measured[LEVELS.index(0.0)]
+    sweep = np.linspace(-0.3, 0.3, 61)
+    figure, axes = plt.subplots(figsize=(6, 2.8))
+    axes.plot(sweep, centre * (1 - (sweep / 0.5) ** 2), color="gray", linewidth=1,
+              label="f0 (1 - (Vin/Vfs)^2)")
+    axes.plot(level, measured, "o", color="black", label="transistors")
+    axes.set_xlabel("differential input (V)")
+    axes.set_ylabel("frequency (MHz)")
+    axes.legend(frameon=False)
+    figure.suptitle("Limit-cycle frequency against DC input, tt, comparator extracted")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "frequency_tt.png", dpi=90)
+
+
+# ==============================================================================
+# Input-referred noise density
+# ==============================================================================
+
+def noise():
+    folder = RUNS / "cleduty.sim.noise" / "spec" / "noise" / "tt"
+    if not folder.exists():
+        sys.exit(f"plots: {folder} is missing; run 'make plots' from the start")
+    low, high = 1e3, 500e3
+    grid = np.geomspace(low, high, 400)
+    integrator = load(folder, "noise_int.txt", "onoise_spectrum", low, high)
+    gain = load(folder, "gain_int.txt", "gain_mag", low, high)
+    comparator = load(folder, "noise_cmp.txt", "inoise_spectrum", low, high)
+
+    # Comparator noise is shaped by the integrator's inverse gain, as in measure.noise,
+    # but shown here without the folding of its wideband part
+    shaped = comparator(grid) / gain(grid)
+    referred = integrator(grid) / gain(grid)
+    figure, axes = plt.subplots(figsize=(6, 3.0))
+    axes.loglog(grid, np.sqrt(referred) * 1e9, color="black", label="integrator")
+    axes.loglog(grid, np.sqrt(shaped) * 1e9, color="tab:blue", label="comparator, shaped")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (nV/rtHz)")
+    axes.legend(frameon=False)
+    figure.suptitle("Input-referred noise density, tt, .noise estimate")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "noise_tt.png", dpi=90)
+
+
 if __name__ == "__main__":
     limit_cycle()
     transfer()
+    frequency()
+    noise()

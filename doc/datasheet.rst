@@ -1,0 +1,213 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst    Cleduty APWM front end datasheet
+.. ------------------------------------------------------------------------------
+
+==================================================
+Cleduty low-noise APWM front end for SKY130
+==================================================
+
+1 Description
+=============
+
+Cleduty is an asynchronous sigma-delta modulator, also called an asynchronous
+pulse-width modulator (APWM), for the digital controller of a buck converter.
+It encodes a differential voltage error as the duty cycle of the pulse train
+``pwm``, so the controller handles edges only. With no clock the loop
+oscillates at its limit cycle, near 5 MHz at zero input, and the duty follows
+D = 1/2 + Vin / 1 V over a full scale of plus or minus 0.5 V at 0.9 V common
+mode. The frequency falls with the input as f = f0 (1 - (Vin / 0.5 V)^2).
+
+The loop is first order. The input drives an active-RC integrator (a fully
+differential two-stage Miller OTA with continuous-time common-mode feedback,
+res_high_po resistors and MIM capacitors) through Rin. A 1-bit resistive DAC
+switched between vrefp and vrefn returns the full scale through Rdac, and a
+hysteresis comparator (an input pair with a cross-coupled load and an inverter
+buffer) closes the loop. The comparator's buffer drives both ``pwm`` and the
+DAC, so the DAC current edges follow the ``pwm`` edges. A bias generator fed by
+``iref`` holds the comparator's trip point through a replica loop and sets the
+integrator's output common mode at 1.0 V. A transmission-gate test switch ties
+the integrator input to ``vcm`` for production test, and a SystemVerilog
+controller (``cleduty_counter``) counts the periods and the high time of
+``pwm`` on the tester's 100 MHz clock.
+
+The block diagram below shows the signal path.
+
+::
+
+    inp ─ sw ─┬─ Rin ─┬─────────┬── C ──┐
+              │       │  ┌─────┐│       │
+          shunt vcm   ├──┤ OTA ├┴───────┼── outp ─┐  ┌────────────┐ pwm
+              │       ├──┤CMFB ├┬───────┼── outn ─┴─►│ comparator ├──┬──►
+    inn ─ sw ─┴─ Rin ─┤  └─────┘│       │            │  + buffer  │  │
+                      │         └── C ──┘            └────────────┘  │
+                      └──── Rdac ◄── DAC (vrefp, vrefn) ◄─ pwm, pwmb ┘
+
+2 Pins
+======
+
+The analog IP has the pins below. The controller's pins follow in section 6.
+
+==========  =========  ==============================================================
+pin         direction  function
+==========  =========  ==============================================================
+inp, inn    analog in  differential input, 0.9 V common mode, plus or minus 0.5 V full
+                       scale
+vcm         analog in  0.9 V reference that the test switch ties the input to
+vrefp       analog in  1.15 V DAC reference, also the OTA's cascode bias
+vrefn       analog in  0.65 V DAC reference
+iref        analog in  10 uA reference current into the pin
+test_en     digital in 1 opens the series gates and ties the modulator input to vcm
+pwm         digital    pulse train, D = 1/2 + Vin / 1 V, drives one standard-cell
+            out        input
+vdd, vss    supply     1.62 to 1.98 V, 0 V
+==========  =========  ==============================================================
+
+3 Operating conditions
+======================
+
+Every figure in section 4 holds over the conditions below.
+
+=====================================  =============  ======
+condition                              range          unit
+=====================================  =============  ======
+supply vdd                             1.62 to 1.98   V
+junction temperature                   -40 to 125     C
+input common mode                      0.9            V
+differential input, full scale         -0.5 to 0.5    V
+differential input, characterised      -0.3 to 0.3    V
+vrefp, vrefn                           1.15, 0.65     V
+iref                                   10             uA
+test clock                             100            MHz
+=====================================  =============  ======
+
+The sign-off corners pair slow devices with high resistor and capacitor
+values and fast devices with low ones, because the limit-cycle frequency goes
+as 1/RC. The four corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and
+C high), ff_cold (1.98 V, -40 C, R and C low) and ss_cold (1.62 V, -40 C, R
+and C high).
+
+4 Electrical characteristics
+============================
+
+The table below gives every row of the specification and the project's own
+rows, as ``signoff run`` measured them in RUNNAME. The comparator is simulated
+as its extracted layout (capacitance only) in every loop bench, every other
+block as its schematic, all in ngspice at the corners named. A row that spans
+corners gives its worst corner.
+
+.. include:: results_table.rst
+
+5 Typical characteristics
+=========================
+
+The curves below are drawn by ``doc/plots.py`` and ``doc/layout_plot.py``
+(``make plots``) from the records of ``signoff sim`` at tt, with the
+comparator extracted.
+
+.. figure:: transfer_tt.png
+
+   Duty and its error from the ideal transfer against DC input, transistors.
+
+.. figure:: frequency_tt.png
+
+   Limit-cycle frequency against DC input, transistors, with the ideal
+   f0 (1 - (Vin/Vfs)^2) through the zero-input point.
+
+.. figure:: limit_cycle_tt.png
+
+   Zero-input limit cycle: ``pwm`` and the DAC's p-side switch node.
+
+.. figure:: noise_tt.png
+
+   Input-referred noise density from .noise. The comparator's part is shaped
+   by the integrator's inverse gain and shown without the folding of its
+   wideband noise, which the noise figure in section 4 includes.
+
+.. figure:: comparator_layout.png
+
+   Comparator core as drawn by ``layout/cleduty_comparator.py``.
+
+6 Test mode
+===========
+
+6.1 Procedure
+-------------
+
+A production tester checks each part with its input shorted, through the
+controller ``cleduty_counter`` on the tester's 100 MHz clock. The source on
+``inp`` and ``inn`` may stay connected, because the series gates open in test
+mode.
+
+1. Apply the supply, the references and ``iref``, hold ``rst_n`` low, and run
+   the 100 MHz clock.
+2. Release ``rst_n`` and wait until the loop has started (the startup row of
+   section 4).
+3. Raise ``start``. The controller raises ``test_en``, waits 256 clock cycles
+   for the loop to settle on the shorted input, and then counts over WINDOW
+   clock cycles (2048 in the product).
+4. Wait for ``done``. The controller drops ``test_en`` at the same edge.
+5. Read ``period_count`` and ``high_count`` and compare them with the pass
+   window of section 6.3.
+
+6.2 Controller pins and registers
+---------------------------------
+
+The controller has the pins below. ``pwm`` passes a two-flop synchroniser
+before either counter.
+
+=============  =========  ====  =======================================================
+pin            direction  bits  function
+=============  =========  ====  =======================================================
+clk            in         1     100 MHz test clock
+rst_n          in         1     asynchronous reset, active low, released on the clock
+start          in         1     a rising edge starts a measurement when none is running
+pwm            in         1     modulator output, asynchronous to clk
+test_en        out        1     high from start to done, drives the IP's test_en pin
+done           out        1     high once the window has ended, until the next start
+period_count   out        10    rising pwm edges in the window, saturating
+high_count     out        12    clock cycles with pwm high in the window, saturating
+=============  =========  ====  =======================================================
+
+6.3 Pass window
+---------------
+
+A part passes when both registers lie in the window below. The limit cycle of
+a part within the specification runs at 3.5 to 7 MHz, so ``period_count`` lies
+within WINDOW times 3.5 MHz / 100 MHz to WINDOW times 7 MHz / 100 MHz. The
+duty of a shorted part is 1/2, but when the limit cycle lies within a few kHz
+of 100 MHz / n every edge meets the same clock phase, and a window that ends
+inside a period adds up to a quarter of one. The window for ``high_count``
+therefore allows one count per counted period and a quarter period besides.
+
+=============  ==========================================  ============  ==========
+register       pass window                                 WINDOW 2048   WINDOW 256
+=============  ==========================================  ============  ==========
+period_count   3.5 to 7 MHz over WINDOW cycles             72 to 143     8 to 18
+high_count     WINDOW/2 plus or minus (period_count +      1024 +- 108   128 +- 19
+               WINDOW / (4 period_count) + 1)              at 5 MHz      at 5 MHz
+=============  ==========================================  ============  ==========
+
+The input offset is judged by the mismatch run of section 4, not by this test.
+
+7 Noise
+=======
+
+The noise figure is an estimate from .noise, because ngspice has no periodic
+noise analysis and its devices make no noise in a transient. The integrator is
+linearised with its DAC held and its input at the full scale that cancels it,
+and its output noise is referred to the input through its own gain. The
+comparator's noise, with the integrator's above the limit-cycle frequency, is
+sampled at every edge, folded at twice 3.5 MHz (the lowest frequency the
+specification allows) and shaped by the integrator's inverse gain. The two
+parts are added in power over 1 kHz to 500 kHz.
+
+8 Model
+=======
+
+``model/cleduty_apwm.va`` is a continuous-time Verilog-A model of the loop,
+compiled by OpenVAF. It holds the integrator with the OTA's finite gain and
+gain-bandwidth, the DAC levels through Rdac, and the comparator as a fast
+bistable state equation with its two trip points and delays. Every parameter
+is taken at the same corner from block benches, and the model's limit-cycle
+frequency is compared with the transistors at -0.3, 0 and 0.3 V (the
+model_agreement row). Long records, such as the SNDR of a tone, use the model.

@@ -93,16 +93,19 @@ OPEN: what fails is all on the pending list.
 | `signoff/comparator.toml` | analog | the drawn comparator's DRC, LVS, extraction and delay, and the layout fault |
 | `signoff/margins.toml` | models | the comparator's saturation margins on its schematic, whose device probes the extracted netlist does not keep |
 
-Other tools used: ngspice 45, the sky130A PDK under `$PDK_ROOT`, KLayout's
-Python module in `$PYTHON_EXE` (the tools' own Python, `/opt/eda/bin/python3`
-when unset), Magic and netgen through `signoff`, and Python 3.11 with numpy,
-pytest and matplotlib.
+Other tools used: ngspice 45 with its d_cosim code model and Icarus Verilog
+13 (the testmode bench runs the controller inside ngspice), OpenVAF (the
+Verilog-A model), the sky130A PDK under `$PDK_ROOT`, the OpenROAD flow scripts
+under `$FLOW_HOME` with OpenROAD and Yosys (the controller's flow on
+sky130hd), KLayout's Python module in `$PYTHON_EXE` (the tools' own Python,
+`/opt/eda/bin/python3` when unset), Magic and netgen through `signoff`, and
+Python 3.11 with numpy, pytest and matplotlib.
 
 ## 3 Running
 
 On a fresh machine with the tools above, the main job draws the comparator,
-runs the loop at the typical corner and prints its frequency, power and offset
-at zero input and its duty at five DC inputs:
+compiles the model, runs the loop at the typical corner and prints its
+frequency, power and offset at zero input and its duty at five DC inputs:
 
     python3 -m pip install -r requirements.txt && make run
 
@@ -111,9 +114,20 @@ are run by
 
     bash .ci/run
 
-`make plots` draws the datasheet plots in `doc/` from the records of
-`make run`, and `make crossings` runs the crossings (about 20 minutes on 4
-cores).
+The other targets are listed in the table below.
+
+| target | what it does |
+|---|---|
+| `make model` | compiles `model/cleduty_apwm.va` with OpenVAF into `build/model/` |
+| `make rtl` | builds the controller for the testmode bench's d_cosim instance |
+| `make controller` | runs the controller's Icarus bench and reset test |
+| `make flow` | runs the controller through the OpenROAD flow and prints its slack and violations |
+| `make plots` | draws the datasheet plots in `doc/` from the records of `make run` and a tt noise run |
+| `make crossings` | runs the crossings, outside CI (about 20 minutes on 4 cores) |
+
+`doc/results.py` writes the results table of the datasheet
+(`doc/results_table.rst`) from the reports of the last `signoff run`, and
+prints the table of section 1 with `--markdown`.
 
 ## 4 Layout of the repository
 
@@ -121,12 +135,15 @@ cores).
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `cleduty` |
 | `layout/` | the comparator core's klayout.db script |
-| `benches/` | ngspice decks, one a bench |
-| `measure/` | measurements run as each bench's post script |
+| `model/` | the Verilog-A model of the loop |
+| `rtl/` | the test-mode controller in SystemVerilog |
+| `flow/` | the controller's OpenROAD flow script, settings and constraints |
+| `benches/` | ngspice decks, one a bench, and the controller's Icarus benches |
+| `measure/` | measurements run as each bench's post script or command |
 | `tests/` | pytest tests of the measurements, their cases, and the planted faults |
 | `signoff/` | configurations, the locked limits and the pending list |
 | `crossings/` | the crossings configuration and its table generator |
-| `doc/` | design review, design notes, crossings and plots |
+| `doc/` | datasheet, design review, design notes, crossings and plots |
 
 ## 5 Simulation time
 
