@@ -43,10 +43,11 @@ XPWMBUF pwm 0 0 vdd vdd pwm_core sky130_fd_sc_hd__buf_1
 * Controller in Icarus
 * ==============================================================================
 
-* bridge thresholds at mid-supply and 10 ps delays, because XSPICE's 1 ns
-* default would shift every sampled edge
+* one threshold at mid-supply, because a band between in_low and in_high
+* gives X, and Icarus takes both 0 to X and X to 1 as a rising clock edge;
+* 10 ps delays, because XSPICE's 1 ns default would shift every sampled edge
 AIN [clk rst_n start pwm_core] [clk_d rst_d start_d pwm_d] to_logic
-.model to_logic adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01}
+.model to_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd}
 + rise_delay=10p fall_delay=10p)
 
 ACTRL [clk_d rst_d start_d pwm_d]

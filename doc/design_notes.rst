@@ -494,3 +494,47 @@ the supplies dropped straight to their taps, which brought x and y to 10.3 and
 remaining capacitance on x and y is mostly the devices' own diffusion and gate
 wiring.
 
+
+8 Model and test mode
+=====================
+
+8.1 Comparator parameter run on the wrong branch
+------------------------------------------------
+
+The model's comparator run first ramped its input from the trip point's
+neighbourhood. At ss_cold the operating point put the latch on its high
+branch, so the ramp that should find the upper trip found no edge and the
+measurement stopped. Each ramp now starts 0.4 V beyond the far trip point,
+where only one operating point exists.
+
+8.2 Model resting on its balanced point
+---------------------------------------
+
+With every parameter in place the model's operating point was the loop's
+balanced state (latch at zero, integrator outputs at vocm), and a transient
+could stay there. The model now holds the latch low and the integrator reset at
+time zero, which is the operating point of every analysis, and releases them
+for the transient.
+
+8.3 Test-mode record three times slower than the loop
+-----------------------------------------------------
+
+The first testmode run took 3 CPU minutes at tt for 9.45 us of loop, against
+43 s for the 6 us of the limit-cycle bench. Runs of 2 us showed that the
+100 MHz clock edges and the d_cosim instance each add about a third to every
+step. Clock edges of 300 ps or a sine clock changed nothing, nor did raising
+trtol for the XSPICE devices. The bench now takes 0.2 ns steps, which halves
+the cost, and the counts and the duty need no finer one. The limit-cycle bench
+took the same step after a check at tt and ss_hot (README, section 5).
+
+8.4 Test-mode counts short at ss_cold
+-------------------------------------
+
+The first whole run passed the testmode bench at tt, ss_hot and ff_cold, but
+at ss_cold the registers read 7 periods and 137 high cycles against 10 and 129
+from the pwm edges, and done rose after 392 clock cycles instead of 515. A
+dump of the digital nodes showed the clock passing through X 255 times, at
+time points that fell inside the 20 mV band between the bridge's in_low and
+in_high. Icarus takes both 0 to X and X to 1 as a rising edge, so each such
+clock edge counted twice. The bridge now has one threshold at mid-supply, and
+the same corner then read 10 and 127, equal to the reference.
