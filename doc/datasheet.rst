@@ -47,20 +47,20 @@ The block diagram below shows the signal path.
 
 The analog IP has the pins below. The controller's pins follow in section 6.
 
-==========  =========  ==============================================================
-pin         direction  function
-==========  =========  ==============================================================
-inp, inn    analog in  differential input, 0.9 V common mode, plus or minus 0.5 V full
-                       scale
-vcm         analog in  0.9 V reference that the test switch ties the input to
-vrefp       analog in  1.15 V DAC reference, also the OTA's cascode bias
-vrefn       analog in  0.65 V DAC reference
-iref        analog in  10 uA reference current into the pin
-test_en     digital in 1 opens the series gates and ties the modulator input to vcm
-pwm         digital    pulse train, D = 1/2 + Vin / 1 V, drives one standard-cell
-            out        input
-vdd, vss    supply     1.62 to 1.98 V, 0 V
-==========  =========  ==============================================================
+===========  ===========  =============================================================
+pin          direction    function
+===========  ===========  =============================================================
+inp, inn     analog in    differential input, 0.9 V common mode, plus or minus 0.5 V
+                          full scale
+vcm          analog in    0.9 V reference that the test switch ties the input to
+vrefp        analog in    1.15 V DAC reference, also the OTA's cascode bias
+vrefn        analog in    0.65 V DAC reference
+iref         analog in    10 uA reference current into the pin
+test_en      digital in   1 opens the series gates and ties the modulator input to vcm
+pwm          digital out  pulse train, D = 1/2 + Vin / 1 V, drives one standard-cell
+                          input
+vdd, vss     supply       1.62 to 1.98 V, 0 V
+===========  ===========  =============================================================
 
 3 Operating conditions
 ======================
@@ -90,19 +90,30 @@ and C high).
 ============================
 
 The table below gives every row of the specification and the project's own
-rows, as ``signoff run`` measured them in RUNNAME. The comparator is simulated
-as its extracted layout (capacitance only) in every loop bench, every other
-block as its schematic, all in ngspice at the corners named. A row that spans
-corners gives its worst corner.
+rows, as ``signoff run`` measured them in the run of ``bash .ci/run`` on a
+clean clone of commit 19cde2c (2026-12-21, 02:29 to 02:45 UTC). The
+comparator is simulated as its extracted layout (capacitance only) in every
+loop bench, every other block as its schematic, all in ngspice at the corners
+named. Where a row spans corners, the figure gives its least and greatest
+values and the corners where they occur. The table is written by
+``doc/results.py`` from that run's reports.
+
+The comparator_delay and comparator_margin rows are missed. The delay is
+5.02 ns at ss_hot and 3.71 ns at tt against 3 ns, of which the latch takes
+4.09 ns at ss_hot. Three recorded attempts found no design that meets it
+within the 50 mV saturation margins at 1.62 V. The comparator's tail halves
+keep -22 mV of drain-source margin at ss_hot while the input approaches a
+trip, against 50 mV, and the input pair keeps 201 mV.
 
 .. include:: results_table.rst
 
 5 Typical characteristics
 =========================
 
-The curves below are drawn by ``doc/plots.py`` and ``doc/layout_plot.py``
-(``make plots``) from the records of ``signoff sim`` at tt, with the
-comparator extracted.
+The curves below are drawn by ``doc/plots.py`` from the tt records of the run
+named in section 4, with the comparator extracted, and the layout by
+``doc/layout_plot.py`` from the GDS of ``layout/cleduty_comparator.py``.
+``make plots`` draws them again from ``signoff sim`` runs at tt.
 
 .. figure:: transfer_tt.png
 
@@ -211,3 +222,53 @@ bistable state equation with its two trip points and delays. Every parameter
 is taken at the same corner from block benches, and the model's limit-cycle
 frequency is compared with the transistors at -0.3, 0 and 0.3 V (the
 model_agreement row). Long records, such as the SNDR of a tone, use the model.
+
+The table below gives the parameters at tt from the model_zero bench of the
+run named in section 4.
+
+==========================================  ============  =======================
+parameter                                   value at tt   block run
+==========================================  ============  =======================
+Rin with its series test gate (r_in)        15.93 kohm    switch and resistor .op
+Rdac (r_dac)                                15.87 kohm    DAC .op
+DAC switch node on vrefp, vrefn             1.146, 0.652  DAC .op under load
+                                            V
+integrating capacitor (c_int)               5.02 pF       MIM .ac at 1 MHz
+other virtual-ground capacitance (c_vg)     0.63 pF       held integrator .ac
+OTA DC gain (a0)                            78.3 dB       held integrator .ac
+OTA gain-bandwidth with its loads (gbw)     76.2 MHz      held integrator .ac
+output common mode (vocm)                   1.000 V       held integrator .op
+comparator trip points (trip_hi, trip_lo)   +265.8,       slow ramps, vocm common
+                                            -265.6 mV     mode
+delay to the DAC switch nodes, rise, fall   3.30, 3.29    ramps at the loop's
+                                            ns            slope (5.9 mV/ns)
+==========================================  ============  =======================
+
+The model's own zero-input frequency is 3.85 (ss_cold) to 6.37 MHz (ff_cold),
+4.94 MHz at tt, and it agrees with the transistor loop within 0.90% at every
+corner. On a 100 kHz tone at -6 dBFS it gives 80.1 dB of SNDR over 500 kHz at
+tt, taken from the exact edge times of 100 us of record with a
+Blackman-Harris window. The SNDR is limited by the model's third harmonic.
+
+9 Controller implementation
+===========================
+
+The controller is synthesised and routed by the PDK's stock OpenROAD flow on
+sky130hd (``flow/run.sh``) at a 10 ns clock with a 5% timing derate. The
+kit has no Liberty at 1.62 V and 125 C or at 1.98 V, so the flow times the
+nearest corners, ss_100C_1v60 and ff_n40C_1v95. The table below gives the
+routed figures of the run named in section 4.
+
+=====================================  =============
+figure                                 value
+=====================================  =============
+cells after synthesis                  206
+worst setup slack, slow corner         4.39 ns
+worst setup slack, fast corner         4.81 ns
+worst hold slack, slow corner          0.234 ns
+worst hold slack, fast corner          0.110 ns
+routing and antenna violations         0
+=====================================  =============
+
+``pwm``, ``start`` and ``rst_n`` are asynchronous to ``clk`` and each enters
+through two flops, so they carry a 5 ns bound on their wire and no hold check.

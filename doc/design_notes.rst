@@ -238,7 +238,7 @@ comparator bench (2.8 to 5.9 mV over the corners, 4.1 mV at tt, on the
 extracted core).
 
 4.9 Frequency spread from the replica
-------------------------------------
+-------------------------------------
 
 The 30-sample mismatch run spread the zero-input frequency by 6.4% (sigma) at
 tt. A scratch run of the bias generator and comparator alone on the schematic,

@@ -63,8 +63,10 @@ A finding marked pending has no covering run yet, and its item stands in
      - A circuit fault that moves the model moves its parameters too, so model
        agreement never fails.
      - major
-     - A project row holds the model's own frequency to 3.5 to 7 MHz.
-     - pending: ``model_agreement`` bench and model fault
+     - A project row holds the model's own frequency to 3.5 to 7 MHz
+       (widened by G4).
+     - ``model_zero`` (model_frequency) and the model fault, Rdac drawn a
+       tenth of its length, which the row catches at every corner
    * - DR7
      - The first bench inventory took 18 to 90 CPU minutes.
      - major
@@ -230,7 +232,7 @@ pending stands in ``signoff/pending``.
        circuit within its limits.
      - minor
      - model_frequency holds 3.33 to 7.35 MHz.
-     - pending: ``model_zero`` bench (item model_frequency)
+     - ``model_zero`` (3.85 to 6.37 MHz on the run of 19cde2c)
    * - G5
      - A window that ends inside a high phase adds up to a quarter period, so
        a good part at exactly 5 MHz failed the pass window.

@@ -3,6 +3,7 @@
 # plots.py    Datasheet plots from the typical-corner bench records
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -21,8 +22,17 @@ RUNS = ROOT / "build" / "signoff"
 LEVELS = (-0.3, -0.15, 0.0, 0.15, 0.3)
 
 
+# spec folder of a whole 'signoff run', or None for the 'signoff sim' folders
+SPEC = None
+
+
+def folder(bench):
+    spec = SPEC if SPEC is not None else RUNS / f"cleduty.sim.{bench}" / "spec"
+    return spec / bench / "tt"
+
+
 def record(bench, name):
-    path = RUNS / f"cleduty.sim.{bench}" / "spec" / bench / "tt" / name
+    path = folder(bench) / name
     if not path.exists():
         sys.exit(f"plots: {path} is missing; run 'make run' first")
     return read_table(path)
@@ -99,14 +109,14 @@ def frequency():
 # ==============================================================================
 
 def noise():
-    folder = RUNS / "cleduty.sim.noise" / "spec" / "noise" / "tt"
-    if not folder.exists():
-        sys.exit(f"plots: {folder} is missing; run 'make plots' from the start")
+    records = folder("noise")
+    if not records.exists():
+        sys.exit(f"plots: {records} is missing; run 'make plots' from the start")
     low, high = 1e3, 500e3
     grid = np.geomspace(low, high, 400)
-    integrator = load(folder, "noise_int.txt", "onoise_spectrum", low, high)
-    gain = load(folder, "gain_int.txt", "gain_mag", low, high)
-    comparator = load(folder, "noise_cmp.txt", "inoise_spectrum", low, high)
+    integrator = load(records, "noise_int.txt", "onoise_spectrum", low, high)
+    gain = load(records, "gain_int.txt", "gain_mag", low, high)
+    comparator = load(records, "noise_cmp.txt", "inoise_spectrum", low, high)
 
     # Comparator noise is shaped by the integrator's inverse gain, as in measure.noise,
     # but shown here without the folding of its wideband part
@@ -124,6 +134,11 @@ def noise():
 
 
 if __name__ == "__main__":
+    options = argparse.ArgumentParser(description="Datasheet plots from tt bench records.")
+    options.add_argument("--spec", type=Path,
+                         help="spec folder of a whole signoff run, such as "
+                              "build/signoff/cleduty/spec (default: the signoff sim folders)")
+    SPEC = options.parse_args().spec
     limit_cycle()
     transfer()
     frequency()

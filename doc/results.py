@@ -66,8 +66,8 @@ def rows_of(config):
     return rows
 
 
-def figures_of(config):
-    folder = ROOT / "build" / "signoff" / config
+def figures_of(runs, config):
+    folder = runs / config
     report = folder / "report.json"
     values = folder / "spec" / "values.csv"
     for path in (report, values):
@@ -106,6 +106,8 @@ def figure_text(values):
         return f"{value:.4g} {unit}".strip(), where
     least = min(values, key=lambda entry: entry[1])
     most = max(values, key=lambda entry: entry[1])
+    if least[1] == most[1]:
+        return f"{least[1]:.4g} {unit}".strip(), f"all {len(values)}"
     typical = [value for where, value, _ in values if where == "tt"]
     text = f"{least[1]:.4g} to {most[1]:.4g} {unit}".strip()
     if typical:
@@ -115,10 +117,10 @@ def figure_text(values):
     return text, f"{least[0]}; {most[0]}"
 
 
-def table():
+def table(runs):
     lines = []
     for config in CONFIGS:
-        status, figures = figures_of(config)
+        status, figures = figures_of(runs, config)
         for row in rows_of(config):
             name = row["name"]
             if name not in SOURCE:
@@ -163,10 +165,12 @@ def markdown(lines):
 def main():
     options = argparse.ArgumentParser(description="Results table from the signoff reports.")
     options.add_argument("--run", required=True, help="words that name the run, for the header")
+    options.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff",
+                         help="folder of the signoff runs (default: build/signoff)")
     options.add_argument("--markdown", action="store_true",
                          help="print a Markdown table for the README instead")
     settings = options.parse_args()
-    lines = table()
+    lines = table(settings.runs)
     if settings.markdown:
         sys.stdout.write(markdown(lines))
     else:

@@ -30,28 +30,44 @@ loop bench simulates its extracted netlist.
 ## 1 Results
 
 The table below holds the specification's rows and the project's own as the
-benches measure them in the run of `bash .ci/run` on a clean clone of commit d60d9dd (2026-12-20, 23:45 to 00:03 UTC, 18 minutes on 8 cores). The comparator is its extracted layout (C
-only) and every other block its schematic, simulated in ngspice at the corners
-named. Where a row spans corners, the worst corner is given.
+benches measured them in the run of `bash .ci/run` on a clean clone of commit
+19cde2c (2026-12-21, 02:29 to 02:45 UTC, 15.7 minutes on 8 cores). The
+comparator is its extracted layout (C only) and every other block its
+schematic, simulated in ngspice at the corners named. The table is written by
+`doc/results.py` from that run's reports, and the datasheet
+(`doc/datasheet.rst`) holds the same table.
 
-| row | limit | figure | worst corner | status |
-|---|---|---|---|---|
-| limit_cycle_frequency | 3.5 to 7 MHz | 4.92 MHz at tt, 3.85 to 6.35 MHz | ss_hot, ff_cold | met |
-| frequency_mismatch (project) | 3.5 to 7 MHz, every sample | 3.74 to 6.64 MHz over 60 samples, sigma 1.95% and 2.0% | ss_hot, ff_cold | met |
-| duty_nonlinearity | 0.5 % FS | 0.060 % FS (0.008 at tt) | ss_cold | met |
-| transfer_corners | 2 % FS | 0.168 % FS (0.081 at tt) | ss_hot | met |
-| transfer_typical | 1 % FS rms | 0.159 % FS rms | tt | met |
-| input_noise | 45 uVrms | 35.5 uVrms (28.5 at tt), .noise estimate | ss_hot | met |
-| input_offset | 12 mV, 3 sigma | 4.55 mV | tt, 30 samples | met |
-| power | 3.6 mW | 2.74 mW | tt | met |
-| comparator_delay | 3 ns | 5.02 ns (3.71 at tt, 2.53 at ff_cold, 3.32 at ss_cold) | ss_hot | missed |
-| ota_phase_margin | 55 deg | 74.2 deg | ff_cold | met |
-| cmfb_phase_margin | 55 deg | 59.9 deg | ff_cold | met |
-| startup | 10 us | 4.79 us | ss_hot | met |
-| replica_phase_margin (project) | 55 deg | 78.1 deg | ss_cold | met |
-| comparator_margin (project, schematic) | 50 mV | -22.2 mV in the tail halves (the pair keeps 201 mV) | ss_hot | missed |
+| row | limit | figure | corners of the extremes | simulated on | status |
+|---|---|---|---|---|---|
+| limit_cycle_frequency (cleduty) | 3.5 to 7 MHz | 3.853 to 6.363 MHz (4.924 at tt) | ss_hot; ff_cold | transistors, comparator extracted | met |
+| duty_nonlinearity (cleduty) | at most 0.5 % FS | 0.006802 to 0.06006 % FS (0.008469 at tt) | ff_cold; ss_cold | transistors, comparator extracted | met |
+| input_noise (cleduty) | at most 45 uVrms | 22.6 to 35.5 uVrms (28.49 at tt) | ff_cold; ss_hot | .noise estimate, schematic, comparator extracted | met |
+| input_offset (cleduty) | at most 12 mV (3sigma) | -6.119 to 4.547 mV | tt, 3sigma of 30 samples | transistors, comparator extracted, 30 samples | met |
+| power (cleduty) | at most 3.6 mW | 2.736 mW | tt | transistors, comparator extracted | met |
+| transfer_typical (cleduty) | at most 1 % FS rms | 0.1591 % FS rms | tt | transistors, comparator extracted | met |
+| transfer_corners (cleduty) | at most 2 % FS | 0.05252 to 0.1681 % FS (0.0811 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
+| startup (cleduty) | at most 10 us | 1.333 to 4.792 us (1.798 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
+| comparator_delay (cleduty) | at most 3 ns | 2.528 to 5.024 ns (3.713 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | missed |
+| ota_phase_margin (cleduty) | at least 55 deg | 74.15 to 102 deg (80.38 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
+| cmfb_phase_margin (cleduty) | at least 55 deg | 59.91 to 76.81 deg (65.66 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
+| model_agreement (cleduty) | at most 5 % | 0.2958 to 0.8981 % (0.3027 at tt) | ff_cold; ss_cold | model against transistors, comparator extracted | met |
+| sndr (cleduty) | at least 60 dB | 80.14 dB | tt | model, parameters from block runs | printed |
+| testmode (cleduty) | at most 2 counts | 0 counts | all 4 | transistors, comparator extracted, controller RTL | met |
+| controller_bench (cleduty) | at most 0 | 0 | tt | controller RTL in Icarus | met |
+| controller_reset (cleduty) | at most 0 | 0 | tt | controller RTL in Icarus | met |
+| flow_setup_slack (cleduty) | at least 0 ns | 4.391 ns | tt | controller routed by OpenROAD, sky130hd | met |
+| flow_hold_slack (cleduty) | at least 0 ns | 0.1099 ns | tt | controller routed by OpenROAD, sky130hd | met |
+| flow_violations (cleduty) | at most 0 | 0 | tt | controller routed by OpenROAD, sky130hd | met |
+| replica_phase_margin (cleduty) | at least 55 deg | 78.15 to 96.35 deg (86.02 at tt) | ss_cold; ss_hot | bias schematic, comparator extracted as its load | met |
+| frequency_mismatch (cleduty) | 3.5 to 7 MHz | 3.739 to 6.648 MHz | ss_hot sample 13; ff_cold sample 7 | transistors, comparator extracted, 30 samples a corner | met |
+| model_frequency (cleduty) | 3.33 to 7.35 MHz | 3.853 to 6.374 MHz (4.939 at tt) | ss_cold; ff_cold | model, parameters from block runs | met |
+| testmode_duty (cleduty) | at most 1 % | 0.000208 to 0.04959 % (0.01648 at tt) | ss_hot; ss_cold | transistors, comparator extracted, controller RTL | met |
+| testmode_period_count (cleduty) | 8 to 18 counts | 9 to 16 counts (13 at tt) | ss_hot; ff_cold | transistors, comparator extracted, controller RTL | met |
+| testmode_high_count (cleduty) | at least 0 counts | 16.4 to 20 counts (17.92 at tt) | ss_cold; ff_cold | transistors, comparator extracted, controller RTL | met |
+| comparator_delay (comparator) | at most 3 ns | 2.512 to 5.025 ns (3.691 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | missed |
+| comparator_margin (margins) | at least 50 mV | -22.16 to 0.566 mV | ss_hot; ss_cold | comparator schematic | missed |
 
-The comparator trips at 247 to 284 mV (264 mV at tt) and draws 317 uA at tt,
+The comparator trips at 247 to 285 mV (264 mV at tt) and draws 317 uA at tt,
 and the bias generator with its replica 400 uA. A trip puts 2.8 to 5.9 mV of
 kickback on the integrator outputs through their 500 ohm sources. At ss_hot
 the latch takes 4.09 ns of the 5.02 ns delay, the current-comparing stage
@@ -59,26 +75,44 @@ the latch takes 4.09 ns of the 5.02 ns delay, the current-comparing stage
 attempts (design notes 4.7), and the comparator_margin row is analysed in
 design notes 4.10. Both stand in `signoff/pending`.
 
-The drawn comparator passes the kit's DRC in KLayout and in Magic and matches
-its schematic in netgen (`signoff/comparator.toml`, same run). Its layout is
-drawn by `layout/cleduty_comparator.py`, and `doc/comparator_layout.png` is
-drawn from that GDS by `doc/layout_plot.py`.
+The Verilog-A model takes every parameter from block runs at its corner (at
+tt: Rin 15.93 kohm, Rdac 15.87 kohm, C 5.02 pF, OTA 78.3 dB and 76.2 MHz, trips
+at plus and minus 265.7 mV, delays of 3.30 and 3.29 ns). Its frequency agrees
+with the transistor loop within 0.90% at -0.3, 0 and 0.3 V at every corner,
+and on a 100 kHz tone at -6 dBFS it gives 80.1 dB of SNDR over 500 kHz, which
+the stretch row only prints.
 
-The two curves in `doc/` are drawn by `doc/plots.py` from the tt records of
-`make run` on commit d60d9dd, with the comparator extracted: the zero-input
-limit cycle (`limit_cycle_tt.png`) and the duty against DC input with its
-error from the ideal transfer (`transfer_tt.png`).
+In the testmode bench the controller runs in Icarus inside ngspice with a
+256-cycle window, while the source stays at +0.3 V and the test switch shorts
+the input. Its registers equal the counts of the sampled pwm edges at every
+corner, period_count reads 9 to 16 and the duty lies within 0.05% of 50%.
+The controller's bench ran 244 checks and its reset test 29280 output checks,
+all passing. The OpenROAD flow routed the controller (206 cells after
+synthesis) at 100 MHz with 4.39 ns of setup slack and 0.110 ns of hold slack
+over the slow and fast corners with a 5% derate, and no routing or antenna
+violation. The kit has no Liberty at 1.62 V and 125 C or at 1.98 V, so the flow
+times the nearest, ss_100C_1v60 and ff_n40C_1v95.
+
+The four planted faults are caught in the same run: the OTA's Miller
+capacitors on the wrong node (ota_phase_margin), Rdac drawn a tenth of its
+length (model_frequency), high_count taken before the synchroniser
+(controller_bench), and a cross-coupled gate tied to its own drain in the
+comparator's layout (LVS).
 
 Noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. The measurement folds the comparator's noise and the integrator's
 noise above the limit-cycle frequency at twice 3.5 MHz, the lowest frequency
 the specification allows, and shapes it by the integrator's inverse gain.
 
-The model, the test mode, the controller and its flow, and the datasheet are
-not built yet. Every row and item that is not met or not built stands in
-`signoff/pending`, which CI prints. The crossings of the specification's
-ranges were run once outside CI (`make crossings`), and `doc/crossings.rst`
-records every figure and failure.
+The drawn comparator passes the kit's DRC in KLayout and in Magic and matches
+its schematic in netgen (`signoff/comparator.toml`, same run). Its layout is
+drawn by `layout/cleduty_comparator.py`, and `doc/comparator_layout.png` is
+drawn from that GDS by `doc/layout_plot.py`. The other curves in `doc/` are
+drawn by `doc/plots.py` from the tt records of the same run.
+
+Every row and item that is not met stands in `signoff/pending`, which CI
+prints. The crossings of the specification's ranges were run once outside CI
+(`make crossings`), and `doc/crossings.rst` records every figure and failure.
 
 ## 2 Sign-off
 
@@ -89,7 +123,7 @@ OPEN: what fails is all on the pending list.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/cleduty.toml` | models | every locked row, the project rows replica_phase_margin and frequency_mismatch, and the OTA fault |
+| `signoff/cleduty.toml` | models | every locked row, the project rows replica_phase_margin, frequency_mismatch, model_frequency and the three testmode rows, and the OTA, model and logic faults |
 | `signoff/comparator.toml` | analog | the drawn comparator's DRC, LVS, extraction and delay, and the layout fault |
 | `signoff/margins.toml` | models | the comparator's saturation margins on its schematic, whose device probes the extracted netlist does not keep |
 
@@ -148,29 +182,41 @@ prints the table of section 1 with `--markdown`.
 ## 5 Simulation time
 
 The plan keeps the whole of `.ci/run` under 20 minutes of wall time on 8
-cores. The table below gives each bench's CPU time in the run of `bash .ci/run` on a clean clone of commit d60d9dd (2026-12-20, 23:45 to 00:03 UTC, 18 minutes on 8 cores).
+cores. The table below gives each bench's CPU time in the run of
+`bash .ci/run` on a clean clone of commit 19cde2c (2026-12-21, 02:29 to 02:45
+UTC, 15.7 minutes on 8 cores).
 
 | bench | configuration | runs | simulated time per run | CPU minutes |
 |---|---|---|---|---|
-| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 85.4 |
-| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 20.0 |
-| linearity | cleduty | 4 corners, 5 inputs | 7 us | 16.6 |
-| tone | cleduty | tt | 20 us | 3.2 |
-| comparator | cleduty | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 2.8 |
-| comparator | comparator | 4 corners | as above | 1.8 |
+| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 44.1 |
+| linearity | cleduty | 4 corners, 5 inputs | 7 us | 18.3 |
+| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 16.4 |
+| testmode | cleduty | 4 corners | 9.45 us of loop with the controller | 7.9 |
+| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 7 us of loop and of model at each input | 6.8 |
+| tone | cleduty | tt | 20 us | 2.7 |
+| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 2.3 |
+| comparator | cleduty | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 2.2 |
+| comparator | comparator | 4 corners | as above | 2.7 |
 | noise | cleduty | 4 corners | .noise and a 4 us ramp | 0.7 |
+| model_zero | cleduty | 4 corners | block runs and the model | 0.5 |
+| model_tone | cleduty | tt | block runs and 102 us of model | 0.4 |
 | ota_loop | cleduty | 4 corners | .ac | 0.1 |
-| replica_loop | cleduty | 4 corners | .ac | under 0.1 |
-| comparator_margin | margins | ss_hot, ss_cold | 8 us | under 0.1 |
-| total | | | | 130.7 |
+| replica_loop | cleduty | 4 corners | .ac | 0.1 |
+| controller | cleduty | once | Icarus | 0.1 |
+| comparator_margin | margins | ss_hot, ss_cold | 8 us | 0.1 |
+| total | | | | 105.2 |
 
 Each figure is the span of one run from its command file to its log, summed
 over the runs, with one ngspice thread a run. The whole of `.ci/run` took
-18 minutes of wall time, of which `signoff run` on `signoff/cleduty.toml` took
-16.6 minutes, and its pytest tests half a minute. DRC, LVS and extraction of
-the comparator take under 10 seconds. The two planted faults rerun only their
-checks (ota_loop at every corner, and the comparator's LVS), a few seconds
-each. At ss_cold some operating points of the noise bench converge only
-through ngspice's transient fallback. The bench checks the comparator's branch and the
-outputs' distance from vocm before it gives a figure, and both checks pass
+15.7 minutes of wall time, of which `signoff run` on `signoff/cleduty.toml`
+took about 14 minutes (780 s of benches and 63 s of fault reruns), and its
+pytest tests half a minute. The limit_cycle and testmode benches take
+0.2 ns steps, which halved their cost; at tt and ss_hot the step moved the
+zero-input frequency by 0.02% and the offset by 0.03 mV against 0.1 ns steps
+(design notes 8.3). DRC, LVS and extraction of the comparator take under 10
+seconds. The four planted faults rerun only their checks (ota_loop and
+model_zero at every corner, the controller bench, and the comparator's LVS).
+At ss_cold some operating points of the noise bench converge only through
+ngspice's transient fallback. The bench checks the comparator's branch and
+the outputs' distance from vocm before it gives a figure, and both checks pass
 there.
