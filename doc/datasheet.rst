@@ -98,14 +98,14 @@ named. Where a row spans corners, the figure gives its least and greatest
 values and the corners where they occur. The table is written by
 ``doc/results.py`` from that run's reports.
 
+.. include:: results_table.rst
+
 The comparator_delay and comparator_margin rows are missed. The delay is
 5.02 ns at ss_hot and 3.71 ns at tt against 3 ns, of which the latch takes
 4.09 ns at ss_hot. Three recorded attempts found no design that meets it
 within the 50 mV saturation margins at 1.62 V. The comparator's tail halves
 keep -22 mV of drain-source margin at ss_hot while the input approaches a
 trip, against 50 mV, and the input pair keeps 201 mV.
-
-.. include:: results_table.rst
 
 5 Typical characteristics
 =========================
