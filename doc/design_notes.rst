@@ -538,3 +538,20 @@ time points that fell inside the 20 mV band between the bridge's in_low and
 in_high. Icarus takes both 0 to X and X to 1 as a rising edge, so each such
 clock edge counted twice. The bridge now has one threshold at mid-supply, and
 the same corner then read 10 and 127, equal to the reference.
+
+8.5 Start-up deck split with .if
+--------------------------------
+
+To cut the start-up bench's cost, the loop and the bias-alone circuit were
+each wrapped in an ``.if`` on the parameter of its own run, so that neither
+run carries the other's matrix. ngspice then stopped at tt with undefined
+parameters inside the kit's model files, so the split was taken back and the
+deck still builds both circuits in each run (16.4 CPU minutes over four
+corners).
+
+8.6 X detection in the controller benches
+-----------------------------------------
+
+In the first cut of the controller benches Icarus 13 evaluated ``$isunknown``
+wrongly inside an ``if``, so the check could not be trusted to find an X on an
+output. Both benches now detect X and Z with a reduction operator instead.

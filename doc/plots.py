@@ -38,6 +38,20 @@ def record(bench, name):
     return read_table(path)
 
 
+def save(figure, title, name):
+    figure.suptitle(title)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / name, dpi=90)
+
+
+def linearity_periods():
+    result = []
+    for index in range(len(LEVELS)):
+        data = record("linearity", f"pwm_{index}.txt")
+        result.append(periods(data["time"], data["v(pwm)"], 4.0e-6, 4))
+    return result
+
+
 # ==============================================================================
 # Limit cycle at zero input
 # ==============================================================================
@@ -53,9 +67,7 @@ def limit_cycle():
                  linewidth=1)
     axes[1].set_ylabel("DAC p side (V)")
     axes[1].set_xlabel("time (us)")
-    figure.suptitle("Zero-input limit cycle, tt, comparator extracted")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "limit_cycle_tt.png", dpi=90)
+    save(figure, "Zero-input limit cycle, tt, comparator extracted", "limit_cycle_tt.png")
 
 
 # ==============================================================================
@@ -63,10 +75,7 @@ def limit_cycle():
 # ==============================================================================
 
 def transfer():
-    duty = []
-    for index in range(len(LEVELS)):
-        data = record("linearity", f"pwm_{index}.txt")
-        duty.append(periods(data["time"], data["v(pwm)"], 4.0e-6, 4).mean_duty)
+    duty = [cycle.mean_duty for cycle in linearity_periods()]
     level = np.array(LEVELS)
     error = 100 * (np.array(duty) - (0.5 + level))
     figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
@@ -75,9 +84,7 @@ def transfer():
     axes[1].plot(level, error, "o-", color="tab:red")
     axes[1].set_ylabel("error (% FS)")
     axes[1].set_xlabel("differential input (V)")
-    figure.suptitle("Duty against DC input, tt, comparator extracted")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "transfer_tt.png", dpi=90)
+    save(figure, "Duty against DC input, tt, comparator extracted", "transfer_tt.png")
 
 
 # ==============================================================================
@@ -85,10 +92,7 @@ def transfer():
 # ==============================================================================
 
 def frequency():
-    measured = []
-    for index in range(len(LEVELS)):
-        data = record("linearity", f"pwm_{index}.txt")
-        measured.append(periods(data["time"], data["v(pwm)"], 4.0e-6, 4).mean_frequency * 1e-6)
+    measured = [cycle.mean_frequency * 1e-6 for cycle in linearity_periods()]
     level = np.array(LEVELS)
     centre = measured[LEVELS.index(0.0)]
     sweep = np.linspace(-0.3, 0.3, 61)
@@ -99,9 +103,7 @@ def frequency():
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.legend(frameon=False)
-    figure.suptitle("Limit-cycle frequency against DC input, tt, comparator extracted")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "frequency_tt.png", dpi=90)
+    save(figure, "Limit-cycle frequency against DC input, tt, comparator extracted", "frequency_tt.png")
 
 
 # ==============================================================================
@@ -128,9 +130,7 @@ def noise():
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input noise (nV/rtHz)")
     axes.legend(frameon=False)
-    figure.suptitle("Input-referred noise density, tt, .noise estimate")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc" / "noise_tt.png", dpi=90)
+    save(figure, "Input-referred noise density, tt, .noise estimate", "noise_tt.png")
 
 
 if __name__ == "__main__":

@@ -48,6 +48,20 @@ def count(text):
     return value
 
 
+def join_values(argv, flag):
+    """Join each flag to its value, which argparse would take for an option
+    when it starts with a minus sign (--vin -0.3)."""
+    joined, index = [], 0
+    while index < len(argv):
+        if argv[index] == flag and index + 1 < len(argv):
+            joined.append(f"{flag}={argv[index + 1]}")
+            index += 2
+        else:
+            joined.append(argv[index])
+            index += 1
+    return joined
+
+
 def resolve(folder, name):
     path = Path(name)
     return path if path.is_absolute() else Path(folder) / path

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 from measure import MeasureError
-from measure.common import count, ideal_duty, non_negative, parser, resolve, run
+from measure.common import count, ideal_duty, join_values, non_negative, parser, resolve, run
 from measure.edges import periods
 from measure.table import read_table
 
@@ -27,16 +27,7 @@ def point(text):
 
 
 def arguments(argv):
-    # "--vin -0.3:file" would read as an unknown option, so join it to its flag
-    joined = []
-    index = 0
-    while index < len(argv):
-        if argv[index] == "--vin" and index + 1 < len(argv):
-            joined.append(f"--vin={argv[index + 1]}")
-            index += 2
-        else:
-            joined.append(argv[index])
-            index += 1
+    joined = join_values(argv, "--vin")
 
     options = parser(PROG, "Duty of the modulator at DC inputs against the ideal transfer.")
     options.add_argument("--vin", type=point, action="append", required=True,

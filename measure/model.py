@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.common import count, non_negative, positive, run
+from measure.common import count, join_values, non_negative, positive, run
 from measure.edges import crossings, periods
 from measure.sndr import analyse
 from measure.table import read_table
@@ -460,15 +460,7 @@ def voltage(text):
 
 
 def arguments(argv):
-    # "--vin -0.3" would read as an unknown option, so join it to its flag
-    joined, index = [], 0
-    while index < len(argv):
-        if argv[index] == "--vin" and index + 1 < len(argv):
-            joined.append(f"--vin={argv[index + 1]}")
-            index += 2
-        else:
-            joined.append(argv[index])
-            index += 1
+    joined = join_values(argv, "--vin")
 
     options = argparse.ArgumentParser(
         prog=PROG, description="Behavioural model of the loop with its parameters from block "
