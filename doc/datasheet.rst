@@ -91,7 +91,7 @@ and C high).
 
 The table below gives every row of the specification and the project's own
 rows, as ``signoff run`` measured them in the run of ``bash .ci/run`` on a
-clean clone of commit 19cde2c (2026-12-21, 02:29 to 02:45 UTC). The
+clean clone of commit 8a115c8 (2026-12-21, 02:50 to 03:05 UTC). The
 comparator is simulated as its extracted layout (capacitance only) in every
 loop bench, every other block as its schematic, all in ngspice at the corners
 named. Where a row spans corners, the figure gives its least and greatest

@@ -232,7 +232,7 @@ pending stands in ``signoff/pending``.
        circuit within its limits.
      - minor
      - model_frequency holds 3.33 to 7.35 MHz.
-     - ``model_zero`` (3.85 to 6.37 MHz on the run of 19cde2c)
+     - ``model_zero`` (3.85 to 6.37 MHz on the run of 8a115c8)
    * - G5
      - A window that ends inside a high phase adds up to a quarter period, so
        a good part at exactly 5 MHz failed the pass window.

@@ -31,7 +31,7 @@ loop bench simulates its extracted netlist.
 
 The table below holds the specification's rows and the project's own as the
 benches measured them in the run of `bash .ci/run` on a clean clone of commit
-19cde2c (2026-12-21, 02:29 to 02:45 UTC, 15.7 minutes on 8 cores). The
+8a115c8 (2026-12-21, 02:50 to 03:05 UTC, 13.9 minutes on 8 cores). The
 comparator is its extracted layout (C only) and every other block its
 schematic, simulated in ngspice at the corners named. The table is written by
 `doc/results.py` from that run's reports, and the datasheet
@@ -183,34 +183,36 @@ prints the table of section 1 with `--markdown`.
 
 The plan keeps the whole of `.ci/run` under 20 minutes of wall time on 8
 cores. The table below gives each bench's CPU time in the run of
-`bash .ci/run` on a clean clone of commit 19cde2c (2026-12-21, 02:29 to 02:45
-UTC, 15.7 minutes on 8 cores).
+`bash .ci/run` on a clean clone of commit 8a115c8 (2026-12-21, 02:50 to 03:05
+UTC, 13.9 minutes on 8 cores).
 
 | bench | configuration | runs | simulated time per run | CPU minutes |
 |---|---|---|---|---|
-| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 44.1 |
-| linearity | cleduty | 4 corners, 5 inputs | 7 us | 18.3 |
-| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 16.4 |
-| testmode | cleduty | 4 corners | 9.45 us of loop with the controller | 7.9 |
-| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 7 us of loop and of model at each input | 6.8 |
-| tone | cleduty | tt | 20 us | 2.7 |
-| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 2.3 |
-| comparator | cleduty | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 2.2 |
-| comparator | comparator | 4 corners | as above | 2.7 |
-| noise | cleduty | 4 corners | .noise and a 4 us ramp | 0.7 |
+| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 36.9 |
+| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 15.9 |
+| linearity | cleduty | 4 corners, 5 inputs | 7 us | 11.9 |
+| testmode | cleduty | 4 corners | 9.45 us of loop with the controller | 8.2 |
+| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 7 us of loop and of model at each input | 7.8 |
+| comparator | comparator | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 2.7 |
+| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 2.2 |
+| tone | cleduty | tt | 20 us | 2.0 |
+| comparator | cleduty | 4 corners | as above | 1.5 |
+| noise | cleduty | 4 corners | .noise and a 4 us ramp | 0.6 |
+| model_tone | cleduty | tt | block runs and 102 us of model | 0.5 |
 | model_zero | cleduty | 4 corners | block runs and the model | 0.5 |
-| model_tone | cleduty | tt | block runs and 102 us of model | 0.4 |
 | ota_loop | cleduty | 4 corners | .ac | 0.1 |
 | replica_loop | cleduty | 4 corners | .ac | 0.1 |
 | controller | cleduty | once | Icarus | 0.1 |
 | comparator_margin | margins | ss_hot, ss_cold | 8 us | 0.1 |
-| total | | | | 105.2 |
+| total | | | | 90.8 |
 
 Each figure is the span of one run from its command file to its log, summed
 over the runs, with one ngspice thread a run. The whole of `.ci/run` took
-15.7 minutes of wall time, of which `signoff run` on `signoff/cleduty.toml`
-took about 14 minutes (780 s of benches and 63 s of fault reruns), and its
-pytest tests half a minute. The limit_cycle and testmode benches take
+13.9 minutes of wall time, of which `signoff run` on `signoff/cleduty.toml`
+took about 12 minutes (672 s of benches and 62 s of fault reruns), and its
+pytest tests half a minute. The same benches took 105 CPU minutes in the
+run on 19cde2c half an hour earlier, so the spans move with the machine's
+other load. The limit_cycle and testmode benches take
 0.2 ns steps, which halved their cost; at tt and ss_hot the step moved the
 zero-input frequency by 0.02% and the offset by 0.03 mV against 0.1 ns steps
 (design notes 8.3). DRC, LVS and extraction of the comparator take under 10
