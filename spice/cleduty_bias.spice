@@ -26,18 +26,33 @@ XRO iref bias_ota vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 * Reference step
 * ==============================================================================
 
-* ten equal units, 50 mV each: vocm three units below vrefp at the replica's
-* common mode, tap six units below for the replica's 0.3 V step
-XRD1 vrefp step1 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD2 step1 step2 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD3 step2 vocm vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD4 vocm step4 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD5 step4 step5 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD6 step5 tap vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD7 tap step7 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD8 step7 step8 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD9 step8 step9 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD10 step9 vrefn vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+* 23 equal units of 50 mV from vrefp to vss. vrefn sits 13 units up, so the
+* string draws the same current above and below it and the vrefn pin carries
+* no DC. vocm is one unit below vrefn; the replica's gates take step_high
+* (0.75 V) and step_low (0.45 V), 0.3 V apart about vocm.
+XRD1  vrefp  step21 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD2  step21 step20 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD3  step20 step19 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD4  step19 step18 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD5  step18 step17 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD6  step17 step16 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD7  step16 step15 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD8  step15 step_high vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD9  step_high step13 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD10 step13 vrefn  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD11 vrefn  vocm   vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD12 vocm   step11 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD13 step11 step10 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD14 step10 step_low vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD15 step_low step8 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD16 step8  step7  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD17 step7  step6  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD18 step6  step5  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD19 step5  step4  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD20 step4  step3  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD21 step3  step2  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD22 step2  step1  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD23 step1  vss    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 
 * ==============================================================================
 * Replica pair and latch load
@@ -48,7 +63,7 @@ XRD10 step9 vrefn vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 * so the limit-cycle frequency. RB is twice RA, so that RA cannot win with both tails in triode,
 * which would otherwise hold replica_gate at the rail at ss_cold.
 XRA drain_a vrefp source_a vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 mult=1 m=1
-XRB drain_b tap source_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=1 m=1
+XRB drain_b step17 source_b vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 mult=1 m=1
 
 * eight comparator RDEG lengths in series, 16 um wide for the replica's current
 XRR1 source_a degeneration1 vss sky130_fd_pr__res_high_po w=16 l=6 mult=1
