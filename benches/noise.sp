@@ -78,8 +78,11 @@ CCBOTA cbias_ota 0 4p
 * the OTA's output common mode, three 50 mV units below vrefp
 .param vocm = {vrefp - 0.3*(vrefp - vrefn)}
 .param held_level = {vocm-0.2}
-VCINP cinp_src 0 dc {held_level} ac 1 pwl(0 {vocm-0.2} 4u {vocm+0.2})
-BCINN cinn_src 0 v = {2*vocm} - v(cinp_src)
+* .noise takes its input source at unit AC whatever the deck gives, so VCIN
+* is the differential level and each side follows it by half
+VCIN  cin_level 0 dc {2*(held_level-vocm)} ac 1 pwl(0 -0.4 4u 0.4)
+BCINP cinp_src  0 v = {vocm} + 0.5*v(cin_level)
+BCINN cinn_src  0 v = {vocm} - 0.5*v(cin_level)
 RCINP cinp_src cinp 100
 RCINN cinn_src cinn 100
 .nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.05} v(xcmp.y)={vdd-1.3}
@@ -190,10 +193,19 @@ if $held
   wrdata noise_int.txt onoise_spectrum
 end
 
-noise v(xcmp.y,xcmp.x) VCINP dec 20 1k 10g
+noise v(xcmp.y,xcmp.x) VCIN dec 20 1k 10g
 setplot previous
 if $held
   wrdata noise_cmp.txt onoise_spectrum inoise_spectrum
+end
+
+* Contributors to the comparator's latch noise, one spectrum per device. The
+* summary is a run of its own, so the records above stay as they were.
+noise v(xcmp.y,xcmp.x) VCIN dec 20 1k 10g 1
+setplot previous
+if $held
+  set filetype=ascii
+  write noise_devices.raw
 end
 .endc
 .end

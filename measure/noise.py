@@ -37,6 +37,9 @@ def arguments(argv):
     options.add_argument("--f-lc", type=positive, required=True,
                          help="limit-cycle frequency; trip-level noise is sampled at "
                               "twice this rate, Hz")
+    options.add_argument("--f-lc-range", type=positive,
+                         help="a second limit-cycle frequency, the lowest over the input "
+                              "range, folded the same way for the vn_range figures, Hz")
     options.add_argument("--integrator-column", default="onoise_spectrum")
     options.add_argument("--gain-column", default="gain_mag")
     options.add_argument("--comparator-column", default="inoise_spectrum")
@@ -86,9 +89,12 @@ def main(argv):
         raise MeasureError("--f-low must lie below --f-high")
     if high >= f_lc:
         raise MeasureError("the band must end below the limit-cycle frequency")
+    f_range = settings.f_lc_range
+    if f_range is not None and high >= f_range:
+        raise MeasureError("--f-lc-range must lie above the band end")
 
     # Records; both trip-level densities must reach well past the sampling rate to fold
-    reach = REACH * f_lc
+    reach = REACH * max(f_lc, f_range or f_lc)
     integrator = load(settings.dir, settings.integrator, settings.integrator_column, low, reach)
     comparator = load(settings.dir, settings.comparator, settings.comparator_column, low, reach)
     latch = load(settings.dir, settings.comparator, settings.comparator_output_column, low, reach)
@@ -119,29 +125,42 @@ def main(argv):
     # Integrator noise referred to the input through its own gain
     vn_int = np.sqrt(trapezoid(grid, integrator(grid) / gain(grid)))
 
-    # Trip-level noise: the comparator's own, plus the integrator's above f-lc,
-    # sampled at every edge and folded into the band. The integrator's part
-    # below f-lc is signal-band noise already counted above.
-    def trip_level(frequency):
-        return (comparator(frequency) + integrator(frequency, above=f_lc)) * weight(frequency)
+    # Trip-level noise: the comparator's own, plus the integrator's above the
+    # limit-cycle frequency, sampled at every edge and folded into the band. The
+    # integrator's part below it is signal-band noise already counted above.
+    def fold(limit_cycle):
+        def trip_level(frequency):
+            return ((comparator(frequency) + integrator(frequency, above=limit_cycle))
+                    * weight(frequency))
 
-    rate = 2 * f_lc
-    last = int(np.ceil(max(comparator.high, integrator.high) / rate))
-    folded = np.zeros_like(grid)
-    for first in range(0, last + 1, ALIAS_BLOCK):
-        k = np.arange(first, min(first + ALIAS_BLOCK, last + 1))[:, None]
-        folded += trip_level(k * rate + grid).sum(axis=0)
-        folded += trip_level((k + 1) * rate - grid).sum(axis=0)
-    vn_cmp = np.sqrt(trapezoid(grid, folded * shaping))
+        rate = 2 * limit_cycle
+        last = int(np.ceil(max(comparator.high, integrator.high) / rate))
+        folded = np.zeros_like(grid)
+        for first in range(0, last + 1, ALIAS_BLOCK):
+            k = np.arange(first, min(first + ALIAS_BLOCK, last + 1))[:, None]
+            folded += trip_level(k * rate + grid).sum(axis=0)
+            folded += trip_level((k + 1) * rate - grid).sum(axis=0)
+        return np.sqrt(trapezoid(grid, folded * shaping))
+
+    vn_cmp = fold(f_lc)
     vn_cmp_unfolded = np.sqrt(trapezoid(grid, comparator(grid) * shaping))
 
-    return [
+    figures = [
         ("rc_ns", rc * 1e9),
         ("vn_int_uvrms", vn_int * 1e6),
         ("vn_cmp_uvrms", vn_cmp * 1e6),
         ("vn_cmp_unfolded_uvrms", vn_cmp_unfolded * 1e6),
         ("vn_uvrms", np.hypot(vn_int, vn_cmp) * 1e6),
     ]
+
+    # Slowest limit cycle over the input range
+    if f_range is not None:
+        vn_cmp_range = fold(f_range)
+        figures += [
+            ("vn_cmp_range_uvrms", vn_cmp_range * 1e6),
+            ("vn_range_uvrms", np.hypot(vn_int, vn_cmp_range) * 1e6),
+        ]
+    return figures
 
 
 if __name__ == "__main__":

@@ -4,12 +4,16 @@
 
 import importlib
 import re
+import subprocess
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from measure.common import run
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(autouse=True)
@@ -85,3 +89,16 @@ def command(capsys):
             figures[match.group(1)] = float(match.group(2))
         return SimpleNamespace(code=code, figures=figures, out=out, err=err)
     return call
+
+
+# ==============================================================================
+# ngspice cases
+# ==============================================================================
+
+# Run once for the session. A missing ngspice fails every test that uses it.
+@pytest.fixture(scope="session")
+def noise_referral(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise_referral")
+    subprocess.run(["ngspice", "-b", str(CASES / "noise_referral.sp")], cwd=folder, check=True,
+                   capture_output=True)
+    return folder

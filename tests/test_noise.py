@@ -2,8 +2,12 @@
 # test_noise.py    Noise integration and folding against closed forms
 # ------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
 
 F_LOW      = 1e3
 F_HIGH     = 500e3
@@ -117,6 +121,106 @@ def test_narrow_band(records, command, run_folder):
     band = (2 * np.pi * RC) ** 2 * (250e3 ** 3 - F_LOW ** 3) / 3
     assert result.figures["vn_int_uvrms"] == pytest.approx(INTEGRATOR * np.sqrt(band) * 1e6,
                                                            rel=1e-5)
+
+
+# ==============================================================================
+# Second fold at the slowest limit cycle
+# ==============================================================================
+
+@pytest.mark.parametrize("f_range, stop", [
+    (2.1e6, IMAGES * 2 * F_LC),                  # 4.2 MHz rate, ten images to 42 MHz
+    (7e6, 2 * IMAGES * 2 * F_LC),                # 14 MHz rate, six images to 84 MHz
+])
+def test_range_fold(records, command, run_folder, f_range, stop):
+    write_set(records, run_folder, integrator_stop=stop, comparator_stop=stop)
+    result = command("noise", arguments() + ["--f-lc-range", f_range])
+    assert result.code == 0, result.err
+    figures = result.figures
+    images = round(stop / (2 * f_range))
+    folded = (2 * images * COMPARATOR ** 2 + (2 * images - 1) * INTEGRATOR ** 2) * SHAPED_BAND
+    assert figures["vn_cmp_range_uvrms"] == pytest.approx(np.sqrt(folded) * 1e6, rel=1e-5)
+    vn_int = INTEGRATOR * np.sqrt(SHAPED_BAND)
+    assert figures["vn_range_uvrms"] == pytest.approx(np.sqrt(vn_int ** 2 + folded) * 1e6,
+                                                      rel=1e-5)
+
+    # The fold at f-lc is untouched
+    images = round(stop / (2 * F_LC))
+    folded = (2 * images * COMPARATOR ** 2 + (2 * images - 1) * INTEGRATOR ** 2) * SHAPED_BAND
+    assert figures["vn_cmp_uvrms"] == pytest.approx(np.sqrt(folded) * 1e6, rel=1e-5)
+
+
+def test_range_fold_absent_without_option(records, command, run_folder):
+    write_set(records, run_folder)
+    result = command("noise", arguments())
+    assert result.code == 0, result.err
+    assert "vn_range_uvrms" not in result.figures
+    assert "vn_cmp_range_uvrms" not in result.figures
+
+
+def test_range_fold_short_record_fails(records, command, run_folder):
+    # 7 MHz needs records to 70 MHz
+    write_set(records, run_folder)
+    result = command("noise", arguments() + ["--f-lc-range", 7e6])
+    assert result.code == 1
+    assert "noise_int.txt: covers" in result.err
+
+
+@pytest.mark.parametrize("value", ["0", "-2.24e6", "fast", "nan"])
+def test_range_fold_bad_value_fails(records, command, run_folder, value):
+    write_set(records, run_folder)
+    result = command("noise", arguments() + [f"--f-lc-range={value}"])
+    assert result.code == 2
+    assert "--f-lc-range" in result.err
+    assert result.figures == {}
+
+
+@pytest.mark.parametrize("value", [F_HIGH, 100e3])
+def test_range_fold_inside_band_fails(records, command, run_folder, value):
+    write_set(records, run_folder)
+    result = command("noise", arguments() + ["--f-lc-range", value])
+    assert result.code == 1
+    assert "--f-lc-range must lie above the band end" in result.err
+
+
+# ==============================================================================
+# Comparator referral through ngspice
+# ==============================================================================
+
+BOLTZMANN = 1.380649e-23
+KELVIN    = 300.15
+PAIR_OHMS = 3e3                     # 1 kohm and 2 kohm in the case deck
+CASE_LC   = 5e6                     # 10 MHz rate, ten images to the deck's 100 MHz
+
+
+def test_comparator_noise_per_differential_volt(records, command, run_folder, noise_referral):
+    frequency = np.geomspace(F_LOW, 1e8, 61)
+    records.write(run_folder / "noise_int.txt",
+                  {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, INTEGRATOR)})
+    records.write(run_folder / "gain_int.txt",
+                  {"frequency": frequency, "gain_mag": 1 / (2 * np.pi * frequency * RC)})
+    options = arguments()
+    options[options.index("noise_cmp.txt")] = noise_referral / "noise_cmp.txt"
+    options[options.index("--f-lc") + 1] = CASE_LC
+    result = command("noise", options)
+    assert result.code == 0, result.err
+
+    # Thermal noise of the pair, per volt across the two inputs
+    density = np.sqrt(4 * BOLTZMANN * KELVIN * PAIR_OHMS)
+    unfolded = density ** 2 * SHAPED_BAND
+    folded = (20 * density ** 2 + 19 * INTEGRATOR ** 2) * SHAPED_BAND
+    assert result.figures["vn_cmp_unfolded_uvrms"] == pytest.approx(np.sqrt(unfolded) * 1e6,
+                                                                    rel=1e-3)
+    assert result.figures["vn_cmp_uvrms"] == pytest.approx(np.sqrt(folded) * 1e6, rel=1e-3)
+
+
+def test_referral_case_drives_as_the_bench():
+    lines = (ROOT / "benches" / "noise.sp").read_text().splitlines()
+    bench = {" ".join(line.split()) for line in lines}
+    case = [" ".join(line.split()) for line in (ROOT / "tests" / "cases" / "noise_referral.sp")
+            .read_text().splitlines() if line.startswith(("VCIN", "BCINP", "BCINN"))]
+    assert len(case) == 3
+    for line in case:
+        assert line in bench
 
 
 # ==============================================================================
