@@ -3,8 +3,8 @@ Cleduty comparator input pair and tail margins on the schematic
 * comparator_margin.sp    Comparator pair and tail saturation margins
 * ------------------------------------------------------------------------------
 
-* the OTA's output common mode, three 50 mV units below vrefp
-.param vocm = {vrefp - 0.3*(vrefp - vrefn)}
+* the OTA's output common mode, one 50 mV unit below vrefn
+.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current

@@ -26,6 +26,8 @@ def arguments(argv):
                          help="end of the bias generator's supply ramp, us")
     options.add_argument("--current", action="append", required=True,
                          help="bias current column, present in both records")
+    options.add_argument("--forced", help="whole-loop record started with the replica loop "
+                                          "held in its triode state")
     options.add_argument("--pwm", default="v(pwm)", help="pwm column of the loop record")
     options.add_argument("--final-us", type=positive, default=1.5,
                          help="closing stretch of each record that gives the final values, us")
@@ -43,6 +45,24 @@ def closing_mean(time, value, stretch):
     return float(np.trapezoid(value[tail], time[tail]) / (time[tail][-1] - time[tail][0]))
 
 
+def period_settling(record, settings, ramp, stretch, name):
+    time = record["time"]
+    closing = periods(time, record[settings.pwm], time[-1] - stretch, settings.min_periods)
+    final_period = float(np.mean(closing.period))
+    every = periods(time, record[settings.pwm], ramp, settings.min_periods,
+                    level=closing.level)
+    outside = np.flatnonzero(np.abs(every.period - final_period)
+                             > settings.tolerance * final_period)
+    settle = every.start[0] if len(outside) == 0 else every.stop[outside[-1]]
+    closing_start = time[-1] - stretch
+    if settle > closing_start:
+        raise MeasureError(
+            f"the limit-cycle period of the {name} record settles only at "
+            f"{settle * 1e6:.4g} us, inside its closing stretch from "
+            f"{closing_start * 1e6:.4g} us")
+    return max(float(settle) - ramp, 0.0), final_period
+
+
 def main(argv):
     settings = arguments(argv)
     stretch = settings.final_us * 1e-6
@@ -56,28 +76,16 @@ def main(argv):
             raise MeasureError(f"the {name} record ends before its ramp and closing stretch")
 
     figures = []
-    latest = 0.0
 
     # Limit-cycle period, against the closing stretch's mean period. A record
     # that settles only inside that stretch is refused, because the stretch then
     # gives no final value.
     time = loop["time"]
-    closing = periods(time, loop[settings.pwm], time[-1] - stretch, settings.min_periods)
-    final_period = float(np.mean(closing.period))
-    every = periods(time, loop[settings.pwm], loop_ramp, settings.min_periods,
-                    level=closing.level)
-    outside = np.flatnonzero(np.abs(every.period - final_period)
-                             > settings.tolerance * final_period)
-    period_settle = every.start[0] if len(outside) == 0 else every.stop[outside[-1]]
     closing_start = time[-1] - stretch
-    if period_settle > closing_start:
-        raise MeasureError(
-            f"the limit-cycle period settles only at {period_settle * 1e6:.4g} us, inside "
-            f"the loop record's closing stretch from {closing_start * 1e6:.4g} us")
-    period_settle = max(float(period_settle) - loop_ramp, 0.0)
+    period_settle, final_period = period_settling(loop, settings, loop_ramp, stretch, "loop")
     figures.append(("period_settle_us", period_settle * 1e6))
     figures.append(("final_freq_mhz", 1e-6 / final_period))
-    latest = max(latest, period_settle)
+    latest = period_settle
 
     # Each bias current: the loop's own final value is the reference for both
     # records, so a bias generator that rests in a wrong state never settles
@@ -102,6 +110,34 @@ def main(argv):
         latest = max(latest, in_loop - loop_ramp, alone - bias_ramp)
 
     figures.insert(0, ("settle_us", latest * 1e6))
+
+    # Forced start: the same loop released from the replica's triode state must
+    # reach the normal loop's period and currents, not merely settle somewhere
+    if settings.forced is not None:
+        forced = read_table(resolve(settings.dir, settings.forced),
+                            [*settings.current, settings.pwm], scale="time")
+        if forced["time"][-1] - stretch <= loop_ramp:
+            raise MeasureError("the forced record ends before its ramp and closing stretch")
+        forced_settle, forced_period = period_settling(forced, settings, loop_ramp, stretch,
+                                                       "forced")
+        if abs(forced_period - final_period) > settings.tolerance * final_period:
+            raise MeasureError(
+                f"the forced record runs at {1e-6 / forced_period:.4g} MHz against "
+                f"{1e-6 / final_period:.4g} MHz in the normal start")
+        for name in settings.current:
+            reference = closing_mean(time, loop[name], stretch)
+            try:
+                settled = settle_time(forced["time"], forced[name], reference,
+                                      settings.tolerance, loop_ramp)
+            except MeasureError as error:
+                raise MeasureError(
+                    f"{name} of the forced record never comes within {settings.tolerance:g} "
+                    f"of its value in the normal start ({error})") from None
+            if settled > forced["time"][-1] - stretch:
+                raise MeasureError(
+                    f"{name} of the forced record settles only inside its closing stretch")
+            forced_settle = max(forced_settle, settled - loop_ramp)
+        figures.append(("forced_settle_us", forced_settle * 1e6))
     return figures
 
 

@@ -84,7 +84,7 @@ def test_period_settling_in_closing_stretch_fails(records, command, run_folder):
     bias_record(records, run_folder)
     result = command("startup", arguments())
     assert result.code == 1
-    assert "period settles only at 8.8 us, inside the loop record's closing stretch" \
+    assert "period of the loop record settles only at 8.8 us, inside its closing stretch" \
         in result.err
 
 
@@ -116,6 +116,71 @@ def test_dead_loop_fails(records, command, run_folder):
     result = command("startup", arguments())
     assert result.code == 1
     assert "does not switch" in result.err
+
+
+# ==============================================================================
+# Start from the replica loop's triode state
+# ==============================================================================
+
+def test_forced_start_is_judged(records, command, run_folder):
+    loop_record(records, run_folder)
+    bias_record(records, run_folder, tau=0.1e-6)
+    rising = loop_record(records, run_folder, tau=1.5e-6, slow_periods=10,
+                         name="startup_forced.txt")
+    result = command("startup", arguments() + ["--forced", "startup_forced.txt"])
+    assert result.code == 0, result.err
+    figures = result.figures
+    # the current's tail sets it, ln(20) time constants after the ramp
+    assert figures["forced_settle_us"] == pytest.approx(1.5 * np.log(20), rel=2e-2)
+    assert figures["forced_settle_us"] > (rising[10] - LOOP_RAMP) * 1e6
+    assert figures["settle_us"] < figures["forced_settle_us"]
+
+
+def test_forced_period_sets_the_time(records, command, run_folder):
+    loop_record(records, run_folder)
+    bias_record(records, run_folder, tau=0.1e-6)
+    rising = loop_record(records, run_folder, tau=0.05e-6, slow_periods=20,
+                         name="startup_forced.txt")
+    result = command("startup", arguments() + ["--forced", "startup_forced.txt"])
+    assert result.code == 0, result.err
+    assert result.figures["forced_settle_us"] == pytest.approx((rising[20] - LOOP_RAMP) * 1e6,
+                                                               rel=1e-6)
+
+
+def test_forced_start_in_another_state_fails(records, command, run_folder):
+    # Settled on its own, but at 0.6 of the normal start's tail current
+    loop_record(records, run_folder)
+    bias_record(records, run_folder)
+    time = records.grid(10e-6, 0.15e-9)
+    rising = LOOP_RAMP + PERIOD * np.arange(1, 45)
+    pwm = records.square(time, rising, rising + PERIOD / 2, 0.0, 1.8, 0.4e-9)
+    records.write(run_folder / "startup_forced.txt",
+                  {"time": time, "i_tail": rise(time, LOOP_RAMP, LOOP_TAU, 0.6 * FINAL),
+                   "i_unit": np.full_like(time, 10e-6), "v(pwm)": pwm})
+    result = command("startup", arguments() + ["--forced", "startup_forced.txt"])
+    assert result.code == 1
+    assert "i_tail of the forced record never comes within" in result.err
+
+
+def test_forced_start_at_another_frequency_fails(records, command, run_folder):
+    loop_record(records, run_folder)
+    bias_record(records, run_folder)
+    time = records.grid(10e-6, 0.15e-9)
+    rising = LOOP_RAMP + 0.7 * PERIOD * np.arange(1, 60)
+    pwm = records.square(time, rising, rising + 0.35 * PERIOD, 0.0, 1.8, 0.4e-9)
+    records.write(run_folder / "startup_forced.txt",
+                  {"time": time, "i_tail": rise(time, LOOP_RAMP, LOOP_TAU),
+                   "i_unit": np.full_like(time, 10e-6), "v(pwm)": pwm})
+    result = command("startup", arguments() + ["--forced", "startup_forced.txt"])
+    assert result.code == 1
+    assert "the forced record runs at 7.143 MHz against 5 MHz" in result.err
+
+
+def test_missing_forced_file_fails(records, command, run_folder):
+    loop_record(records, run_folder)
+    bias_record(records, run_folder)
+    result = command("startup", arguments() + ["--forced", "startup_forced.txt"])
+    assert result.code == 1
 
 
 # ==============================================================================
