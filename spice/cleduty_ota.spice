@@ -3,8 +3,17 @@
 * ------------------------------------------------------------------------------
 *
 * The CMFB senses only at senp and senn, so a loop probe can sit between the
-* output drains and the integrator outputs. Its error amplifier drives the
-* first-stage load gates through a diode a quarter of one load.
+* output drains and the integrator outputs.
+*
+* The outputs rest at vocm = 0.6 V, where an nmos sense pair would leave its
+* tail sink no headroom. A pfet_01v8_lvt error amplifier fed from vdd compares
+* a resistor average of senp and senn with vocm instead, and the average stays
+* linear over the whole output swing. It drives two small sinks at the cascode
+* sources, while the loads sit on a fixed mirror. That mirror misses the
+* needed current by several percent across corners, which a proportional CMFB
+* at a stable bandwidth turns into 10 to 20 mV of output offset. The amplifier
+* output is therefore a high-impedance node with a series RC to ground, so the
+* loop integrates at low frequency and is proportional near its crossing.
 *
 * The input pair is cascoded by lvt devices whose gates sit on vcasc (vrefp,
 * 1.15 V). Both are lvt at the same current density, so the pair keeps about
@@ -16,45 +25,51 @@
 * First stage
 * ==============================================================================
 
-* lvt pair for headroom at 0.9 V input; 150 uA each for 3 mS, 100 um2 for flicker and offset
-XM1  drain1p inp      tail    vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20 ad=29   as=31.9  pd=205.8 ps=226.38 mult=1 m=1
-XM2  drain1n inn      tail    vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=20 ad=29   as=31.9  pd=205.8 ps=226.38 mult=1 m=1
+* lvt pair for headroom at 0.9 V input; 135 uA each for 2.8 mS, 100 um2 for flicker and offset
+XM1  drain1p  inp      tail     vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200  nf=20 ad=29    as=31.9  pd=205.8 ps=226.38 mult=1 m=1
+XM2  drain1n  inn      tail     vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200  nf=20 ad=29    as=31.9  pd=205.8 ps=226.38 mult=1 m=1
 * cascodes at the pair's current density, for the first-stage gain
-XMC1 stage1p vcasc    drain1p vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=10 ad=14.5 as=17.4  pd=102.9 ps=123.48 mult=1 m=1
-XMC2 stage1n vcasc    drain1n vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=10 ad=14.5 as=17.4  pd=102.9 ps=123.48 mult=1 m=1
-* tail, 300 uA from thirty bias units
-XMT  tail    bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=30 m=30
+XMC1 stage1p  vcasc    drain1p  vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100  nf=10 ad=14.5  as=17.4  pd=102.9 ps=123.48 mult=1 m=1
+XMC2 stage1n  vcasc    drain1n  vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100  nf=10 ad=14.5  as=17.4  pd=102.9 ps=123.48 mult=1 m=1
+* tail, 270 uA from 27 bias units
+XMT  tail     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=27 m=27
 * Keep 10 uA in each cascode when the pair is off. Without it the first stage
 * has a second DC state (pair off, loads off, outputs low) that the noise
 * bench's level-shift paths reach at tt.
-XMBP drain1p bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=1 m=1
-XMBN drain1n bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=1 m=1
+XMBP drain1p  bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
+XMBN drain1n  bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
+* CMFB sinks, 20 to 35 uA over the corners; at the cascode sources they add
+* no capacitance to the first-stage outputs, and short, so that the lag
+* resistor sees little gate capacitance
+XMSP drain1p  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
+XMSN drain1n  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 * loads near 0.3 V vdsat, so their gm stays a quarter of the pair's
-XM3  stage1p loadgate vdd     vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=60  nf=8  ad=8.7  as=10.875 pd=62.32 ps=77.9   mult=1 m=1
-XM4  stage1n loadgate vdd     vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=60  nf=8  ad=8.7  as=10.875 pd=62.32 ps=77.9   mult=1 m=1
+XM3  stage1p  loadgate vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=60   nf=8  ad=8.7   as=10.875 pd=62.32 ps=77.9   mult=1 m=1
+XM4  stage1n  loadgate vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=60   nf=8  ad=8.7   as=10.875 pd=62.32 ps=77.9   mult=1 m=1
+* fixed load bias, 10 uA at the density of 180 uA in a load
+XMLB loadgate loadgate vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=3.3  nf=1  ad=0.957 as=0.957 pd=7.18  ps=7.18   mult=1 m=1
+XMLS loadgate bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 
 * ==============================================================================
 * Second stage
 * ==============================================================================
 
-* L=1 for gain; 1.9 mS at 200 uA keeps the second pole clear of the crossing,
-* and vdsat stays under 0.2 V for 1.35 V out at ss_cold
-XM5  outp    stage1p  vdd     vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=200 nf=20 ad=29   as=31.9  pd=205.8 ps=226.38 mult=1 m=1
-XM6  outn    stage1n  vdd     vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=200 nf=20 ad=29   as=31.9  pd=205.8 ps=226.38 mult=1 m=1
-* 200 uA sinks, several times the integrator's 30 uA peak signal current
-XM7  outp    bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=20 m=20
-XM8  outn    bias     vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=20 m=20
+* 160 uA, four times the 40 uA peak signal current, and 1.5 mS at tt so that
+* the second pole stays clear of the crossing
+XM5  outp     stage1p  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=160  nf=16 ad=23.2  as=26.1  pd=164.6 ps=185.2  mult=1 m=1
+XM6  outn     stage1n  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=160  nf=16 ad=23.2  as=26.1  pd=164.6 ps=185.2  mult=1 m=1
+XM7  outp     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=16 m=16
+XM8  outn     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=16 m=16
 
 * ==============================================================================
 * Miller compensation
 * ==============================================================================
 
-* About 630 ohm, above 1/gm of the second stage even where low poly meets hot
-* devices (ff at 1.62 V and 125 C), where 570 ohm left 54 deg. A larger value
-* puts the zero under the crossing at ss_cold, where the poly and gm5 are high.
-XRZP stage1p millerp  vss sky130_fd_pr__res_high_po w=2 l=2.7 mult=1
-XRZN stage1n millern  vss sky130_fd_pr__res_high_po w=2 l=2.7 mult=1
-* 6 pF against 3 mS puts the crossing in the integrator near 65 MHz at tt;
+* About 550 ohm, a little under 1/gm5 at tt. A larger value puts the zero
+* under the crossing at ss_cold, where the poly is high and gm5 is 1.8 mS.
+XRZP stage1p  millerp  vss sky130_fd_pr__res_high_po w=2 l=3.15 mult=1
+XRZN stage1n  millern  vss sky130_fd_pr__res_high_po w=2 l=3.15 mult=1
+* 6 pF against 2.8 mS puts the crossing near 60 MHz at tt;
 * bottom plate on the output
 XCCP millerp outp sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 mult=1 m=1
 XCCN millern outn sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 mult=1 m=1
@@ -63,19 +78,28 @@ XCCN millern outn sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 mult=1 m=1
 * Common-mode feedback
 * ==============================================================================
 
-* Two pairs compare each output with vocm. Narrow, so that their gm keeps the
-* loop crossing near 20 MHz, under the load-gate pole; lvt, so that their tail
-* sinks keep their headroom with vocm at 1.0 V.
-XMA1 loadgate senp    cmtaila vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-XMA2 cmref    vocm    cmtaila vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-XMB1 loadgate senn    cmtailb vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-XMB2 cmref    vocm    cmtailb vss sky130_fd_pr__nfet_01v8_lvt     L=1   W=6   nf=2  ad=0.87 as=1.74  pd=6.58  ps=13.16  mult=1 m=1
-* 40 uA each, so the diode carries a quarter of one load at balance
-XMTA cmtaila  bias    vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=4 m=4
-XMTB cmtailb  bias    vss     vss sky130_fd_pr__nfet_01v8     L=2   W=4   nf=1  ad=1.16 as=1.16  pd=8.58  ps=8.58   mult=4 m=4
-* diode of two load fingers; its twin keeps the reference drains at the same level
-XMD1 loadgate loadgate vdd    vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=15  nf=2  ad=2.175 as=4.35 pd=15.58 ps=31.16  mult=1 m=1
-XMD2 cmref    cmref   vdd     vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=15  nf=2  ad=2.175 as=4.35 pd=15.58 ps=31.16  mult=1 m=1
+* output average, 100 kohm a side; 0.2 pF across each cancels most of the
+* sense-node pole
+XRSP senp     cmsense  vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1
+XRSN senn     cmsense  vss sky130_fd_pr__res_high_po w=0.35 l=100 mult=1
+XCSP senp     cmsense  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
+XCSN senn     cmsense  sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 m=1
+
+* error amplifier, pair near weak inversion to leave its tail headroom at
+* ss_cold; L=1, because at L=0.5 the drain mismatch gave 5 mV of offset
+XMA  cmgate   cmsense  cmtail   vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  mult=1 m=1
+XMB  cmmirror vocm     cmtail   vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  mult=1 m=1
+XMN1 cmmirror cmmirror vss      vss sky130_fd_pr__nfet_01v8     L=2   W=8    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  mult=1 m=1
+XMN2 cmgate   cmmirror vss      vss sky130_fd_pr__nfet_01v8     L=2   W=8    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  mult=1 m=1
+* 20 uA tail, vdsat near 0.1 V
+XMTA cmtail   tailbias vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  mult=2 m=2
+XMPB tailbias tailbias vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  mult=1 m=1
+XMPS tailbias bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
+
+* lag network, 16 kohm and 4 pF for a zero near 2.5 MHz, under the
+* 8 to 18 MHz crossing
+XRL  cmgate   cmlag    vss sky130_fd_pr__res_high_po w=1 l=48 mult=1
+XCL  cmlag    vss      sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1 m=1
 
 * ==============================================================================
 * Estimated wire loads
@@ -84,7 +108,7 @@ XMD2 cmref    cmref   vdd     vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=15  nf=2  
 * first-stage outputs, metal 1 across the load, cascode and second-stage gates
 CWSP stage1p  vss 60f
 CWSN stage1n  vss 60f
-* cascode sources, pair sources and the load gate line
+* cascode sources, pair sources and the load bias line
 CWDP drain1p  vss 20f
 CWDN drain1n  vss 20f
 CWT  tail     vss 30f
