@@ -103,7 +103,7 @@ CWCMP  bias_cmp 0 20f
 .param guess_bias = {vdd-1.0}  guess_amp = {vdd-1.0}  guess_drain_a = 0.35  guess_drain_b = 0.4
 .param guess_source_a = {vdd-0.35}  guess_source_b = {vdd-0.35}  guess_tail_gate = {vdd-1.0}
 .param guess_source_p = {vdd-0.35}  guess_source_n = {vdd-0.35}
-.nodeset v(xdut.x)=0.55 v(xdut.y)=0.05 v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
+.nodeset v(xdut.x)=0.72 v(xdut.y)=0.35 v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
 + v(xdut.drive_p)={vdd} v(xdut.drive_n)=0 v(out)=0 v(outb)={vdd}
 + v(xbias.replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
 + v(xbias.drain_b)={guess_drain_b} v(xbias.source_a)={guess_source_a} v(xbias.source_b)={guess_source_b}

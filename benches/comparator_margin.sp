@@ -62,10 +62,10 @@ CWCMP  bias_cmp 0 20f
 * Operating point on the out-low branch. The bias loop's nodes are guessed
 * too, because without them Newton fails from the guess and gmin stepping
 * settles on the other branch.
-.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
-.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
-.param guess_source_p = 0.25  guess_source_n = 0.2
-.nodeset v(xdut.x)={vdd-0.05} v(xdut.y)={vdd-1.3} v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
+.param guess_bias = {vdd-1.0}  guess_amp = {vdd-1.0}  guess_drain_a = 0.35  guess_drain_b = 0.4
+.param guess_source_a = {vdd-0.35}  guess_source_b = {vdd-0.35}  guess_tail_gate = {vdd-1.0}
+.param guess_source_p = {vdd-0.35}  guess_source_n = {vdd-0.35}
+.nodeset v(xdut.x)=0.72 v(xdut.y)=0.35 v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
 + v(xdut.drive_p)={vdd} v(xdut.drive_n)=0 v(out)=0 v(outb)={vdd}
 + v(xbias.replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
 + v(xbias.drain_b)={guess_drain_b} v(xbias.source_a)={guess_source_a} v(xbias.source_b)={guess_source_b}

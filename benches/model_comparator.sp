@@ -77,10 +77,10 @@ CWOTA  bias_ota 0 4p
 CWCMP  bias_cmp 0 20f
 
 * operating point guesses on the branch that high names
-.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
-.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
-.param guess_source_p = 0.25  guess_source_n = 0.2
-.nodeset v(xdut.x)={vdd-0.05-1.25*high} v(xdut.y)={vdd-1.3+1.25*high}
+.param guess_bias = {vdd-1.0}  guess_amp = {vdd-1.0}  guess_drain_a = 0.35  guess_drain_b = 0.4
+.param guess_source_a = {vdd-0.35}  guess_source_b = {vdd-0.35}  guess_tail_gate = {vdd-1.0}
+.param guess_source_p = {vdd-0.35}  guess_source_n = {vdd-0.35}
+.nodeset v(xdut.x)={0.72-0.37*high} v(xdut.y)={0.35+0.37*high}
 + v(xdut.rail_p)={vdd*high} v(xdut.rail_n)={vdd*(1-high)}
 + v(xdut.drive_p)={vdd*(1-high)} v(xdut.drive_n)={vdd*high} v(out)={vdd*high} v(outb)={vdd*(1-high)}
 + v(xbias.replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}

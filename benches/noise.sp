@@ -37,17 +37,17 @@ LDCN   dcn   vgn   1g
 * lands on a comparator's balanced point or its other branch. The bias nodes
 * are guessed too, and the control block refines them from a first solution.
 .option itl1=500
-.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
-.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
-.param guess_source_p = 0.25  guess_source_n = 0.2
-.param guess_x = {vdd-0.05}  guess_y = {vdd-1.3}
+.param guess_bias = {vdd-1.0}  guess_amp = {vdd-1.0}  guess_drain_a = 0.35  guess_drain_b = 0.4
+.param guess_source_a = {vdd-0.35}  guess_source_b = {vdd-0.35}  guess_tail_gate = {vdd-1.0}
+.param guess_source_p = {vdd-0.35}  guess_source_n = {vdd-0.35}
+.param guess_x = 0.72  guess_y = 0.35
 .nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={guess_x} v(xint.xcmp.y)={guess_y}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
 + v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
 + v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
-.nodeset v(outp)={vcm+0.1} v(outn)={vcm+0.1} v(vgp)={vcm} v(vgn)={vcm}
+.nodeset v(outp)={vcm-0.3} v(outn)={vcm-0.3} v(vgp)={vcm} v(vgn)={vcm}
 .param guess_stage1p = {vdd-0.7}  guess_stage1n = {vdd-0.7}  guess_loadgate = {vdd-0.8}
 .param guess_ota_tail = 0.3  guess_drain1p = 0.5  guess_drain1n = 0.5
 .nodeset v(xint.xota.stage1p)={guess_stage1p} v(xint.xota.stage1n)={guess_stage1n}
@@ -58,7 +58,7 @@ LDCN   dcn   vgn   1g
 * out-low branch the only one; its latch nodes then guide the second, unpulled
 * solution. Without it Newton can fall back on gmin stepping, which ignores
 * the nodesets and finds the balanced point.
-.param kick = 50u
+.param kick = 500u
 IKICK xint.xcmp.y 0 dc {kick}
 
 * ==============================================================================
@@ -85,7 +85,7 @@ BCINP cinp_src  0 v = {vocm} + 0.5*v(cin_level)
 BCINN cinn_src  0 v = {vocm} - 0.5*v(cin_level)
 RCINP cinp_src cinp 100
 RCINN cinn_src cinn 100
-.nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)={vdd-0.05} v(xcmp.y)={vdd-1.3}
+.nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)=0.72 v(xcmp.y)=0.35
 + v(xcmp.rail_p)=0 v(xcmp.rail_n)={vdd} v(xcmp.drive_p)={vdd} v(xcmp.drive_n)=0
 + v(xcbias.replica_gate)={guess_bias} v(xcbias.amp_drain)={guess_amp} v(xcbias.drain_a)={guess_drain_a}
 + v(xcbias.drain_b)={guess_drain_b} v(xcbias.source_a)={guess_source_a}

@@ -46,17 +46,17 @@ LDCN   dcn   vgn   1g
 * bias guesses from a first solution, and op_ok catches a guess that no longer
 * fits.
 .option itl1=500
-.param guess_bias = 0.7  guess_amp = 0.7  guess_drain_a = 1.2  guess_drain_b = 1.0
-.param guess_source_a = 0.3  guess_source_b = 0.2  guess_tail_gate = 0.7
-.param guess_source_p = 0.25  guess_source_n = 0.2
-.param guess_x = {vdd-0.05}  guess_y = {vdd-1.3}
+.param guess_bias = {vdd-1.0}  guess_amp = {vdd-1.0}  guess_drain_a = 0.35  guess_drain_b = 0.4
+.param guess_source_a = {vdd-0.35}  guess_source_b = {vdd-0.35}  guess_tail_gate = {vdd-1.0}
+.param guess_source_p = {vdd-0.35}  guess_source_n = {vdd-0.35}
+.param guess_x = 0.72  guess_y = 0.35
 .nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={guess_x} v(xint.xcmp.y)={guess_y}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
 + v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
 + v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
-.nodeset v(outp)={vcm+0.1} v(outn)={vcm+0.1} v(drvp)={vcm+0.1} v(drvn)={vcm+0.1} v(vgp)={vcm} v(vgn)={vcm}
+.nodeset v(outp)={vcm-0.3} v(outn)={vcm-0.3} v(drvp)={vcm-0.3} v(drvn)={vcm-0.3} v(vgp)={vcm} v(vgn)={vcm}
 .param guess_stage1p = {vdd-0.7}  guess_stage1n = {vdd-0.7}  guess_loadgate = {vdd-0.8}
 .param guess_ota_tail = 0.3  guess_drain1p = 0.5  guess_drain1n = 0.5
 .nodeset v(xint.xota.stage1p)={guess_stage1p} v(xint.xota.stage1n)={guess_stage1n}
@@ -67,7 +67,7 @@ LDCN   dcn   vgn   1g
 * out-low branch the only one; its latch nodes then guide the second, unpulled
 * solution. Without it Newton can fall back on gmin stepping, which ignores
 * the nodesets and finds the balanced point.
-.param kick = 50u
+.param kick = 500u
 IKICK xint.xcmp.y 0 dc {kick}
 
 * ==============================================================================
@@ -153,80 +153,90 @@ if op_ok
 end
 
 * drain-source margin over vdsat of every OTA device
-let margin_xm1  = 1000*(abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_xm2  = 1000*(abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xm1  = 1000*(abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xota.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let margin_xm2  = 1000*(abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xota.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin_xmc1 = 1000*(abs(@m.xint.xota.xmc1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmc1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let margin_xmc2 = 1000*(abs(@m.xint.xota.xmc2.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmc2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_xmbp = 1000*(abs(@m.xint.xota.xmbp.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmbp.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xmbn = 1000*(abs(@m.xint.xota.xmbn.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmbn.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xmt  = 1000*(abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xm3  = 1000*(abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_xm4  = 1000*(abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_xm5  = 1000*(abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_xm6  = 1000*(abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds])  - abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_xm7  = 1000*(abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xm8  = 1000*(abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vds])      - abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xma1 = 1000*(abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xma1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_xma2 = 1000*(abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xma2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_xmb1 = 1000*(abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xmb1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_xmb2 = 1000*(abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8_lvt[vds])     - abs(@m.xint.xota.xmb2.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
-let margin_xmta = 1000*(abs(@m.xint.xota.xmta.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmta.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xmtb = 1000*(abs(@m.xint.xota.xmtb.msky130_fd_pr__nfet_01v8[vds])     - abs(@m.xint.xota.xmtb.msky130_fd_pr__nfet_01v8[vdsat]))
-let margin_xmd1 = 1000*(abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let margin_xmd2 = 1000*(abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmt  = 1000*(abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmbp = 1000*(abs(@m.xint.xota.xmbp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmbp.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmbn = 1000*(abs(@m.xint.xota.xmbn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmbn.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmsp = 1000*(abs(@m.xint.xota.xmsp.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmsp.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmsn = 1000*(abs(@m.xint.xota.xmsn.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmsn.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xm3  = 1000*(abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm4  = 1000*(abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmlb = 1000*(abs(@m.xint.xota.xmlb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmlb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmls = 1000*(abs(@m.xint.xota.xmls.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmls.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xm5  = 1000*(abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm6  = 1000*(abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xm7  = 1000*(abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xm7.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xm8  = 1000*(abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xm8.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xma  = 1000*(abs(@m.xint.xota.xma.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xma.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmb  = 1000*(abs(@m.xint.xota.xmb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmn1 = 1000*(abs(@m.xint.xota.xmn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmn1.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmn2 = 1000*(abs(@m.xint.xota.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmn2.msky130_fd_pr__nfet_01v8[vdsat]))
+let margin_xmta = 1000*(abs(@m.xint.xota.xmta.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmta.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmpb = 1000*(abs(@m.xint.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xint.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let margin_xmps = 1000*(abs(@m.xint.xota.xmps.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xint.xota.xmps.msky130_fd_pr__nfet_01v8[vdsat]))
 echo "margin_xm1_mv = $&margin_xm1"
 echo "margin_xm2_mv = $&margin_xm2"
 echo "margin_xmc1_mv = $&margin_xmc1"
 echo "margin_xmc2_mv = $&margin_xmc2"
+echo "margin_xmt_mv = $&margin_xmt"
 echo "margin_xmbp_mv = $&margin_xmbp"
 echo "margin_xmbn_mv = $&margin_xmbn"
-echo "margin_xmt_mv = $&margin_xmt"
+echo "margin_xmsp_mv = $&margin_xmsp"
+echo "margin_xmsn_mv = $&margin_xmsn"
 echo "margin_xm3_mv = $&margin_xm3"
 echo "margin_xm4_mv = $&margin_xm4"
+echo "margin_xmlb_mv = $&margin_xmlb"
+echo "margin_xmls_mv = $&margin_xmls"
 echo "margin_xm5_mv = $&margin_xm5"
 echo "margin_xm6_mv = $&margin_xm6"
 echo "margin_xm7_mv = $&margin_xm7"
 echo "margin_xm8_mv = $&margin_xm8"
-echo "margin_xma1_mv = $&margin_xma1"
-echo "margin_xma2_mv = $&margin_xma2"
-echo "margin_xmb1_mv = $&margin_xmb1"
-echo "margin_xmb2_mv = $&margin_xmb2"
+echo "margin_xma_mv = $&margin_xma"
+echo "margin_xmb_mv = $&margin_xmb"
+echo "margin_xmn1_mv = $&margin_xmn1"
+echo "margin_xmn2_mv = $&margin_xmn2"
 echo "margin_xmta_mv = $&margin_xmta"
-echo "margin_xmtb_mv = $&margin_xmtb"
-echo "margin_xmd1_mv = $&margin_xmd1"
-echo "margin_xmd2_mv = $&margin_xmd2"
-let margins = vector(21)
-let margins[0]  = margin_xm1
-let margins[1]  = margin_xm2
-let margins[2]  = margin_xmc1
-let margins[3]  = margin_xmc2
-let margins[4]  = margin_xmbp
-let margins[5]  = margin_xmbn
-let margins[6]  = margin_xmt
-let margins[7]  = margin_xm3
-let margins[8]  = margin_xm4
-let margins[9]  = margin_xm5
-let margins[10] = margin_xm6
-let margins[11] = margin_xm7
-let margins[12] = margin_xm8
-let margins[13] = margin_xma1
-let margins[14] = margin_xma2
-let margins[15] = margin_xmb1
-let margins[16] = margin_xmb2
-let margins[17] = margin_xmta
-let margins[18] = margin_xmtb
-let margins[19] = margin_xmd1
-let margins[20] = margin_xmd2
+echo "margin_xmpb_mv = $&margin_xmpb"
+echo "margin_xmps_mv = $&margin_xmps"
+let margins = vector(24)
+let margins[0] = margin_xm1
+let margins[1] = margin_xm2
+let margins[2] = margin_xmc1
+let margins[3] = margin_xmc2
+let margins[4] = margin_xmt
+let margins[5] = margin_xmbp
+let margins[6] = margin_xmbn
+let margins[7] = margin_xmsp
+let margins[8] = margin_xmsn
+let margins[9] = margin_xm3
+let margins[10] = margin_xm4
+let margins[11] = margin_xmlb
+let margins[12] = margin_xmls
+let margins[13] = margin_xm5
+let margins[14] = margin_xm6
+let margins[15] = margin_xm7
+let margins[16] = margin_xm8
+let margins[17] = margin_xma
+let margins[18] = margin_xmb
+let margins[19] = margin_xmn1
+let margins[20] = margin_xmn2
+let margins[21] = margin_xmta
+let margins[22] = margin_xmpb
+let margins[23] = margin_xmps
 let margin_mv = vecmin(margins)
 echo "margin_mv = $&margin_mv"
 
 * OTA supply current, the sum of its devices on vdd
 let ota_supply_ua = abs(@m.xint.xota.xm3.msky130_fd_pr__pfet_01v8_lvt[id])
 let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xm4.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmlb.msky130_fd_pr__pfet_01v8_lvt[id])
 let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xm5.msky130_fd_pr__pfet_01v8_lvt[id])
 let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xm6.msky130_fd_pr__pfet_01v8_lvt[id])
-let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmd1.msky130_fd_pr__pfet_01v8_lvt[id])
-let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmd2.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmta.msky130_fd_pr__pfet_01v8_lvt[id])
+let ota_supply_ua = ota_supply_ua + abs(@m.xint.xota.xmpb.msky130_fd_pr__pfet_01v8_lvt[id])
 let ota_supply_ua = 1e6*ota_supply_ua
 echo "ota_supply_ua = $&ota_supply_ua"
 

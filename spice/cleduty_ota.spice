@@ -39,10 +39,10 @@ XMT  tail     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=
 XMBP drain1p  bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 XMBN drain1n  bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 * CMFB sinks, 20 to 35 uA over the corners; at the cascode sources they add
-* no capacitance to the first-stage outputs, and short, so that the lag
-* resistor sees little gate capacitance
-XMSP drain1p  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
-XMSN drain1n  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=0.5 W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
+* no capacitance to the first-stage outputs. Their noise reaches the input
+* differentially, so they are long, for a low gm and little flicker noise.
+XMSP drain1p  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=2   W=8    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   mult=1 m=1
+XMSN drain1n  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=2   W=8    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   mult=1 m=1
 * loads near 0.3 V vdsat, so their gm stays a quarter of the pair's
 XM3  stage1p  loadgate vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=60   nf=8  ad=8.7   as=10.875 pd=62.32 ps=77.9   mult=1 m=1
 XM4  stage1n  loadgate vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=60   nf=8  ad=8.7   as=10.875 pd=62.32 ps=77.9   mult=1 m=1
@@ -96,10 +96,10 @@ XMTA cmtail   tailbias vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=
 XMPB tailbias tailbias vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  mult=1 m=1
 XMPS tailbias bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 
-* lag network, 16 kohm and 4 pF for a zero near 2.5 MHz, under the
-* 8 to 18 MHz crossing
-XRL  cmgate   cmlag    vss sky130_fd_pr__res_high_po w=1 l=48 mult=1
-XCL  cmlag    vss      sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1 m=1
+* lag network, 10 kohm and 12.8 pF for a zero near 1.2 MHz, well under
+* the 8 to 18 MHz crossing; a higher zero left 50 deg at ff_cold
+XRL  cmgate   cmlag    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XCL  cmlag    vss      sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1 m=1
 
 * ==============================================================================
 * Estimated wire loads
