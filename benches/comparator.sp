@@ -11,8 +11,8 @@ Cleduty comparator trip points, delay by stage, kickback and noise
 .param noise_vd = 0
 .param ramp     = 4u
 
-* the OTA's output common mode, one 50 mV unit below vrefn
-.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
+* the OTA's output common mode, a unit and a half below vrefn
+.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current

@@ -3,8 +3,8 @@ Cleduty comparator input pair and tail margins on the schematic
 * comparator_margin.sp    Comparator pair and tail saturation margins
 * ------------------------------------------------------------------------------
 
-* the OTA's output common mode, one 50 mV unit below vrefn
-.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
+* the OTA's output common mode, a unit and a half below vrefn
+.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current
@@ -82,10 +82,14 @@ option noinit
 * ------------------------------------------------------------------------------
 
 save v(inp) v(inn) v(out) v(vdd)
-+ @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-+ @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xm0p.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm0p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xm0n.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xm0n.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 tran 2n 8u
 let vd = v(inp) - v(inn)
 meas tran vdd_level find v(vdd) at=10n
@@ -103,19 +107,23 @@ echo "trip_lo_mv = $&trip_lo_mv"
 * The resting half of the window is the one the input crosses on its way to
 * the next trip point, from the centre to 5 mV short of it. The far half is
 * the stretch just after a trip, where the conducting input device carries
-* four fifths of the tail and its diode load pulls its drain low.
+* most of the tail and its diode load lifts its drain.
 let rising = time lt 4u
 let falling = time gt 4u
 let resting = (rising and (vd ge 0) and (vd le trip_up - 0.005)) or (falling and (vd le 0) and (vd ge trip_down + 0.005))
 let far = (rising and (vd lt 0) and (vd ge trip_down + 0.005)) or (falling and (vd gt 0) and (vd le trip_up - 0.005))
-let h_m1a = @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let h_m2a = @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xm2a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let h_m0p = @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm0p.msky130_fd_pr__nfet_01v8[vdsat]
-let h_m0n = @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xm0n.msky130_fd_pr__nfet_01v8[vdsat]
+let h_m1a = abs(@m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm1a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_m2a = abs(@m.xdut.xm2a.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm2a.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_m0p = abs(@m.xdut.xm0p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm0p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_m0n = abs(@m.xdut.xm0n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xm0n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let h_m3 = abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h_m4 = abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h_m5 = abs(@m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let h_m6 = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let margin = 10
 let margin_far = 10
 echo "margin table, mV over Vdsat: device, resting half, far half"
-foreach device h_m1a h_m2a h_m0p h_m0n
+foreach device h_m1a h_m2a h_m0p h_m0n h_m3 h_m4 h_m5 h_m6
   let rest_min = vecmin($device + 10*(1 - resting))
   let far_min = vecmin($device + 10*(1 - far))
   let rest_mv = rest_min*1000

@@ -75,8 +75,8 @@ RCDACN cdacn ccm 1
 CCBOTA cbias_ota 0 4p
 
 * integrator outputs modelled by 100 ohm sources, symmetric about vocm
-* the OTA's output common mode, one 50 mV unit below vrefn
-.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
+* the OTA's output common mode, a unit and a half below vrefn
+.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
 .param held_level = {vocm-0.2}
 * .noise takes its input source at unit AC whatever the deck gives, so VCIN
 * is the differential level and each side follows it by half

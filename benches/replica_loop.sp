@@ -5,8 +5,8 @@ Cleduty replica loop gain by Tian probe
 
 .param inject = 1
 
-* the OTA's output common mode, one 50 mV unit below vrefn
-.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
+* the OTA's output common mode, a unit and a half below vrefn
+.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current

@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 *
 * The replica is the comparator's degenerated PMOS pair and NMOS latch load,
-* with its gates 0.4 V apart on taps of the reference string near the
-* comparator's input common mode vocm. drain_a compares RA's current with nine
+* with its gates 0.35 V apart on taps of the reference string near the
+* comparator's input common mode vocm. drain_a compares RA's current with seven
 * times RB's, and the loop sets the tail bias at which the two are equal, so
 * the trip point follows the reference rather than mobility. replica_gate is
 * the loop's high-impedance node and holds its dominant pole, and bias_cmp is
@@ -28,22 +28,23 @@ XRO iref bias_ota vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 
 * 23 equal units of 50 mV from vrefp to vss. vrefn sits 13 units up, so the
 * string draws the same current above and below it and the vrefn pin carries
-* no DC. vocm is one unit below vrefn; the replica's gates take step_high
-* (0.80 V) and step_low (0.40 V), 0.4 V apart about vocm, which sets the
-* trip point.
+* no DC. vocm sits a unit and a half below vrefn (0.575 V), where the pair
+* keeps its margin at ss_hot and the tails theirs at ss_cold. The replica's
+* gates take step_high (0.75 V) and step_low (0.40 V), 0.35 V apart about
+* vocm, which sets the trip point.
 XRD1  vrefp  step21 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD2  step21 step20 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD3  step20 step19 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD4  step19 step18 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD5  step18 step17 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD6  step17 step16 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD7  step16 step_high vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD8  step_high step14 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD9  step14 step13 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD7  step16 step15 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD8  step15 step_high vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD9  step_high step13 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD10 step13 vrefn  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD11 vrefn  vocm   vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD12 vocm   step11 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD13 step11 step10 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+* vocm a unit and a half below vrefn
+XRD11 vrefn  vocm   vss sky130_fd_pr__res_high_po w=1 l=45 mult=1
+XRD13 vocm   step10 vss sky130_fd_pr__res_high_po w=1 l=45 mult=1
 XRD14 step10 step9 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD15 step9 step_low vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD16 step_low step7  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
@@ -64,20 +65,21 @@ XRD23 step1  vss    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 * offset moves both trip points and so the limit-cycle frequency. RB is twice
 * RA, so that RA cannot win with both tails in triode, which would otherwise
 * hold replica_gate at vss.
-XRA drain_a step_low source_a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24.0 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 mult=1 m=1
-XRB drain_b step_high source_b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48.0 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 mult=1 m=1
+XRA drain_a step_low source_a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 mult=1 m=1
+XRB drain_b step_high source_b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 mult=1 m=1
 
 * the comparator's RDEG, scaled to the replica
 XRR source_a source_b vss sky130_fd_pr__res_high_po w=3.0 l=1.3 mult=1
 
-* replica tails, 0.75 of the comparator's tail halves
-XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60.0 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8 mult=1 m=1
-XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=60.0 nf=10 ad=17.4 as=17.4 pd=125.8 ps=125.8 mult=1 m=1
+* replica tails, 0.75 of the comparator's tail halves, lvt and wide for
+* headroom at ss_cold
+XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=40 ad=104.4 as=104.4 pd=743.2 ps=743.2 mult=1 m=1
+XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=40 ad=104.4 as=104.4 pd=743.2 ps=743.2 mult=1 m=1
 
-* diode on the low side, nine diodes' worth of cross device on the high side,
+* diode on the low side, seven diodes' worth of cross device on the high side,
 * at the comparator loads' length and current density
-XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.25 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 mult=1 m=1
-XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.25 nf=1 ad=0.6525 as=0.6525 pd=5.08 ps=5.08 mult=9 m=9
+XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.625 nf=1 ad=0.7612 as=0.7612 pd=5.83 ps=5.83 mult=1 m=1
+XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.625 nf=1 ad=0.7612 as=0.7612 pd=5.83 ps=5.83 mult=7 m=7
 
 * ==============================================================================
 * Error amplifier
