@@ -16,28 +16,36 @@ import klayout.db as kdb
 
 SIZES = {
     #         model          w      l      fingers  m
-    "XM1A":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM1B":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM1C":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM1D":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM2A":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM2B":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM2C":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM2D":  ("nfet_lvt",    2.0,   0.5,   1,       1),
-    "XM0P":  ("nfet",        7.0,   1.0,   8,       1),
-    "XM0N":  ("nfet",        7.0,   1.0,   8,       1),
-    "XM3":   ("pfet_lvt",    4.0,   0.35,  1,       1),
-    "XM4":   ("pfet_lvt",    4.0,   0.35,  1,       1),
-    "XM5":   ("pfet_lvt",    4.0,   0.35,  1,       4),
-    "XM6":   ("pfet_lvt",    4.0,   0.35,  1,       4),
-    "XM7":   ("pfet_lvt",    2.0,   0.35,  1,       1),
-    "XM8":   ("pfet_lvt",    2.0,   0.35,  1,       1),
-    "XM9":   ("nfet",        4.0,   0.5,   1,       1),
-    "XM10":  ("nfet",        4.0,   0.5,   1,       1),
-    "XM11":  ("pfet_lvt",    2.0,   0.35,  1,       1),
-    "XM12":  ("pfet_lvt",    2.0,   0.35,  1,       1),
-    "XM13":  ("nfet",        4.0,   0.5,   1,       1),
-    "XM14":  ("nfet",        4.0,   0.5,   1,       1),
+    "XM1A":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1B":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1C":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1D":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1E":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1F":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1G":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM1H":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2A":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2B":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2C":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2D":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2E":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2F":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2G":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM2H":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM0P":  ("pfet",        8.0,   1.0,   10,      1),
+    "XM0N":  ("pfet",        8.0,   1.0,   10,      1),
+    "XM3":   ("nfet_lvt",    3.0,   0.15,  1,       1),
+    "XM4":   ("nfet_lvt",    3.0,   0.15,  1,       1),
+    "XM5":   ("nfet_lvt",    3.0,   0.15,  1,       8),
+    "XM6":   ("nfet_lvt",    3.0,   0.15,  1,       8),
+    "XM7":   ("nfet_lvt",    1.5,   0.15,  1,       1),
+    "XM8":   ("nfet_lvt",    1.5,   0.15,  1,       1),
+    "XM9":   ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM10":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM11":  ("nfet_lvt",    1.5,   0.15,  1,       1),
+    "XM12":  ("nfet_lvt",    1.5,   0.15,  1,       1),
+    "XM13":  ("pfet_lvt",    4.0,   0.35,  1,       1),
+    "XM14":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM15":  ("nfet",        1.0,   0.15,  1,       1),
     "XM16":  ("pfet",        2.0,   0.15,  1,       1),
     "XM17":  ("nfet",        2.0,   0.15,  1,       2),
@@ -49,7 +57,7 @@ SIZES = {
 }
 
 #              w      l
-RDEG_SIZE = (1.0,   6.0)
+RDEG_SIZE = (4.0,   1.3)
 
 # ==============================================================================
 # Connections
@@ -61,24 +69,32 @@ NETS = {
     "XM1B":  ("x",        "inp",       "source_p"),
     "XM1C":  ("x",        "inp",       "source_p"),
     "XM1D":  ("x",        "inp",       "source_p"),
+    "XM1E":  ("x",        "inp",       "source_p"),
+    "XM1F":  ("x",        "inp",       "source_p"),
+    "XM1G":  ("x",        "inp",       "source_p"),
+    "XM1H":  ("x",        "inp",       "source_p"),
     "XM2A":  ("y",        "inn",       "source_n"),
     "XM2B":  ("y",        "inn",       "source_n"),
     "XM2C":  ("y",        "inn",       "source_n"),
     "XM2D":  ("y",        "inn",       "source_n"),
-    "XM0P":  ("source_p", "bias",      "vss"),
-    "XM0N":  ("source_n", "bias",      "vss"),
-    "XM3":   ("x",        "x",         "vdd"),
-    "XM4":   ("y",        "y",         "vdd"),
-    "XM5":   ("x",        "y",         "vdd"),
-    "XM6":   ("y",        "x",         "vdd"),
-    "XM7":   ("rail_p",   "x",         "vdd"),
-    "XM8":   ("mirror_y", "y",         "vdd"),
-    "XM9":   ("mirror_y", "mirror_y",  "vss"),
-    "XM10":  ("rail_p",   "mirror_y",  "vss"),
-    "XM11":  ("rail_n",   "y",         "vdd"),
-    "XM12":  ("mirror_x", "x",         "vdd"),
-    "XM13":  ("mirror_x", "mirror_x",  "vss"),
-    "XM14":  ("rail_n",   "mirror_x",  "vss"),
+    "XM2E":  ("y",        "inn",       "source_n"),
+    "XM2F":  ("y",        "inn",       "source_n"),
+    "XM2G":  ("y",        "inn",       "source_n"),
+    "XM2H":  ("y",        "inn",       "source_n"),
+    "XM0P":  ("source_p", "bias",      "vdd"),
+    "XM0N":  ("source_n", "bias",      "vdd"),
+    "XM3":   ("x",        "x",         "vss"),
+    "XM4":   ("y",        "y",         "vss"),
+    "XM5":   ("x",        "y",         "vss"),
+    "XM6":   ("y",        "x",         "vss"),
+    "XM7":   ("rail_p",   "x",         "vss"),
+    "XM8":   ("mirror_y", "y",         "vss"),
+    "XM9":   ("mirror_y", "mirror_y",  "vdd"),
+    "XM10":  ("rail_p",   "mirror_y",  "vdd"),
+    "XM11":  ("rail_n",   "y",         "vss"),
+    "XM12":  ("mirror_x", "x",         "vss"),
+    "XM13":  ("mirror_x", "mirror_x",  "vdd"),
+    "XM14":  ("rail_n",   "mirror_x",  "vdd"),
     "XM15":  ("drive_p",  "rail_p",    "vss"),
     "XM16":  ("drive_p",  "rail_p",    "vdd"),
     "XM17":  ("out",      "drive_p",   "vss"),
@@ -196,9 +212,9 @@ def fingers_of(name):
     return [dict(finger) for _ in range(fingers * m)]
 
 
-def dummy(model, w, l):
+def dummy(model, w, l, net):
     return {"model": model, "w": w, "l": l,
-            "gate": "vss", "drain": "vss", "source": "vss"}
+            "gate": net, "drain": net, "source": net}
 
 
 def islands_of(fingers, share=True):
@@ -353,8 +369,11 @@ def draw_island(island, x0, y0, stubs, down=()):
         edges = island.get("bridged", {}).get(net, [])
         span = xs + [xstub] + tied.get(net, []) + [x0 + PAD / 2 if e == "left" else x1 - PAD / 2 for e in edges]
         box("li", min(span) - PAD / 2, pad_near, max(span) + PAD / 2, pad_far)
+        # Stacked bars take npc over every gate of the island, so that a bar
+        # whose gates end short of the other's leaves no npc notch.
         npc_low = pad_mid - 0.185 - (PAD + BAR_SPACE) * (side if stacked else 0)
-        box("npc", min(xs) - 0.2, npc_low, max(xs) + 0.2, pad_mid + 0.185)
+        npc_xs = [(centres[k] + centres[k + 1]) / 2 for k in range(len(island["fingers"]))] if stacked else xs
+        box("npc", min(npc_xs) - 0.2, npc_low, max(npc_xs) + 0.2, pad_mid + 0.185)
         if not (tied.get(net) and side == 1):
             square("mcon", xstub, pad_mid, CONTACT)
         stubs.append((xstub, pad_mid - CONTACT / 2 - 0.06, pad_mid + CONTACT / 2 + 0.06, net))
@@ -410,35 +429,35 @@ def tail_row():
 
 
 def pair_rows():
-    side_a = [f for name in ("XM1A", "XM1B", "XM1C", "XM1D") for f in fingers_of(name)]
-    side_b = [f for name in ("XM2A", "XM2B", "XM2C", "XM2D") for f in fingers_of(name)]
+    side_a = [f for name in ("XM1A", "XM1B", "XM1C", "XM1D", "XM1E", "XM1F", "XM1G", "XM1H")
+              for f in fingers_of(name)]
+    side_b = [f for name in ("XM2A", "XM2B", "XM2C", "XM2D", "XM2E", "XM2F", "XM2G", "XM2H")
+              for f in fingers_of(name)]
     half = len(side_a) // 2
     rows = []
     for r, (part_a, part_b) in enumerate(((side_a[:half], side_b[:half]),
                                           (side_a[half:], side_b[half:]))):
         order = [(part_a if label == "A" else part_b).pop(0)
                  for label in abba(len(part_a) + len(part_b), r)]
-        end = dummy(order[0]["model"], order[0]["w"], order[0]["l"])
+        end = dummy(order[0]["model"], order[0]["w"], order[0]["l"], "vdd")
         rows.append([end] + order + [dict(end)])
     return rows
 
 
-def load_row():
-    """Loads interdigitated, with the x and y copies of the output stages
-    beside them under the same gate bars."""
-    cross = SIZES["XM5"][3] * SIZES["XM5"][4]
-    diode = SIZES["XM4"][3] * SIZES["XM4"][4]
-    other = cross // 4
-    names = ["XM5"] * (cross - other) + ["XM6"] * other + ["XM4"] * diode
-    swap = {"XM3": "XM4", "XM4": "XM3", "XM5": "XM6", "XM6": "XM5"}
-    names += [swap[n] for n in reversed(names)]
-    loads = [fingers_of(n)[0] for n in names]
-    return fingers_of("XM7") + fingers_of("XM12") + loads + fingers_of("XM8") + fingers_of("XM11")
+def latch_row():
+    """Latch in one island, diodes at its ends and cross devices in drain
+    pairs about the centre, with the x and y copies of the output stages
+    beside it under the same gate bars."""
+    pairs = SIZES["XM5"][3] * SIZES["XM5"][4] // 2
+    cross = abba(pairs) + abba(pairs, 1)
+    names = ["XM3"] + [("XM5" if label == "A" else "XM6") for label in cross for _ in range(2)] + ["XM4"]
+    latch = [fingers_of(n)[0] for n in names]
+    return fingers_of("XM7") + fingers_of("XM12") + latch + fingers_of("XM8") + fingers_of("XM11")
 
 
 def output_rows():
-    nmos = ["XM17", "XM15", "XM10", "XM9", "XM13", "XM14", "XM19", "XM21"]
-    pmos = ["XM18", "XM16", "XM20", "XM22"]
+    nmos = ["XM17", "XM15", "XM19", "XM21"]
+    pmos = ["XM18", "XM16", "XM10", "XM9", "XM13", "XM14", "XM20", "XM22"]
     return ([f for n in nmos for f in fingers_of(n)],
             [f for n in pmos for f in fingers_of(n)])
 
@@ -447,20 +466,21 @@ n_out, p_out = output_rows()
 pair_2, pair_1 = pair_rows()
 
 # The pair rows send their sources and gates down through their taps and
-# only their drains up. The loads hang upside down over the channel of pair_2,
-# so that one short channel holds x and y for pair_2, the loads and the output
-# stage gates, and one met3 link joins it to the channel of pair_1. Supplies
-# go straight to the row's own tap. Swapped rows put source_n before source_p.
+# only their drains up. The latch hangs upside down over the channel of
+# pair_2, so that one short channel holds x and y for pair_2, the latch and
+# the output stage gates, and one met3 link joins it to the channel of pair_1.
+# Supplies go straight to the row's own tap, vdd for a row in an n-well and
+# vss for one on the substrate. Swapped rows put source_n before source_p.
 
-#  row       fingers     share   swapped  gathered
+#  row       fingers     share   swapped  gathered  well
 ROWS = {
-    "tail":   (tail_row(),  True,   False,   False),
-    "rdeg":   (None,        True,   True,    False),
-    "pair_1": (pair_1,      True,   False,   False),
-    "pair_2": (pair_2,      True,   True,    False),
-    "load":   (load_row(),  True,   False,   True),
-    "p_out":  (p_out,       True,   False,   False),
-    "n_out":  (n_out,       True,   False,   False),
+    "tail":   (tail_row(),  True,   False,   False,    True),
+    "rdeg":   (None,        True,   True,    False,    False),
+    "pair_1": (pair_1,      True,   False,   False,    True),
+    "pair_2": (pair_2,      True,   True,    False,    True),
+    "latch":  (latch_row(), True,   False,   True,     False),
+    "n_out":  (n_out,       True,   False,   False,    False),
+    "p_out":  (p_out,       True,   False,   False,    True),
 }
 
 # Trunks are placed as mirror pairs about the centre line, the latch nodes
@@ -663,7 +683,7 @@ def draw_trunks(buses, rails, y_top):
 
 
 def layout_row(name):
-    fingers, share, swapped, gathered = ROWS[name]
+    fingers, share, swapped, gathered, _ = ROWS[name]
     if fingers is None:
         return None, RDEG_SIZE[1] + 2 * RES_HEAD + 0.4
     islands = islands_of(fingers, share)
@@ -707,47 +727,55 @@ def upper(stub):
     return stub[:3] + (stub[3] + "@upper",)
 
 
+def supply(name):
+    return "vdd" if ROWS[name][4] else "vss"
+
+
 def draw():
     rows = {name: layout_row(name) for name in ROWS}
-    pair_down = ("vss", "source_p", "source_n", "inp", "inn")
+    pair_down = ("vdd", "source_p", "source_n", "inp", "inn")
 
     # Each pair row sends its sources and gates down through its tap and
     # only its drains up, so x and y take the lowest buses of both channels.
-    sent_1 = [upper(s) for s in dry(rows["pair_1"], pair_down) if s[3] not in LATCH + ["vss"]]
+    sent_1 = [upper(s) for s in dry(rows["pair_1"], pair_down) if s[3] not in LATCH + ["vdd"]]
     rising = [s for s in dry(rows["pair_1"], pair_down) if s[3] in LATCH]
-    sent_2 = [upper(s) for s in dry(rows["pair_2"], pair_down) if s[3] not in LATCH + ["vss"]]
+    sent_2 = [upper(s) for s in dry(rows["pair_2"], pair_down) if s[3] not in LATCH + ["vdd"]]
     orders = [[(a,), (b,)] + channel_order(sent_2, ROWS["pair_2"][2]) for a, b in (LATCH, LATCH[::-1])]
-    order_a, shift_2 = plan(rising, sent_2, orders, blocked=[TRUNK["vss"]])
+    order_a, shift_2 = plan(rising, sent_2, orders, blocked=[TRUNK["vdd"]])
 
-    # loads hung over the channel of pair_2
+    # latch hung over the channel of pair_2
     below = [s for s in dry(rows["pair_2"], pair_down, shift_2) if s[3] in LATCH]
-    above = [s for s in dry(rows["load"], ("vdd",)) if s[3] != "vdd"]
+    above = [s for s in dry(rows["latch"], ("vss",)) if s[3] != "vss"]
     outer = [n for n in sorted(set(n for *_, n in above)) if n not in LATCH]
     orders = [[(a,), (b,)] + pack(outer, above) for a, b in (LATCH, LATCH[::-1])]
-    order_b, shift_load = plan(below, above, orders)
+    order_b, shift_latch = plan(below, above, orders)
 
-    widest = max(width + 2 * abs(shift) for (_, width), shift in
-                 zip(rows.values(), (0, 0, 0, shift_2, shift_load, 0, 0)))
+    shifts = {"pair_2": shift_2, "latch": shift_latch}
+    widest = max(width + 2 * abs(shifts.get(name, 0.0)) for name, (_, width) in rows.items())
     half = widest / 2 + STUB_OFFSET + 1.0
 
-    buses, rails, well = [], [], []
+    buses, rails, wells = [], [], []
     y = 0.0
 
-    def nmos_row(name, y):
-        # a row on its own vss tap, with its channel above it
+    def tap_row(name, y):
+        # a row on its own tap, with its channel above it
         islands, width = rows[name]
-        y_rail = draw_tap(-half, half, y, False)
-        rails.append((y_rail, "vss"))
+        net = supply(name)
+        y_rail = draw_tap(-half, half, y, ROWS[name][4])
+        rails.append((y_rail, net))
         y += TAP_HEIGHT + tap_gap(islands)
         stubs = []
-        y = draw_row(islands, width, y, 0.0, stubs, ("vss",))
-        stubs = to_rail(stubs, "vss", y_rail)
+        y = draw_row(islands, width, y, 0.0, stubs, (net,))
+        stubs = to_rail(stubs, net, y_rail)
         return draw_channel(stubs, y, channel_order(stubs, ROWS[name][2]), buses) + ROW_GAP
 
-    # tail
-    y = nmos_row("tail", y)
+    # tail in its own well
+    y = tap_row("tail", y)
+    wells.append((-WELL - 0.5, y))
+    y += WELL_GAP
 
-    # rdeg, its channel shared with the sources and gates of pair_1
+    # RDEG stays out of the wells, so that its body is vss as in the
+    # schematic. Its channel is shared with the sources and gates of pair_1.
     rails.append((draw_tap(-half, half, y, False), "vss"))
     y += TAP_HEIGHT + TAP_GAP
     res_stubs = []
@@ -756,63 +784,65 @@ def draw():
     order_r = channel_order(res_stubs, ROWS["rdeg"][2]) + channel_order(sent_1, ROWS["pair_1"][2])
     y += len(order_r) * BUS_PITCH + ROW_GAP
 
-    # pair_1 through its tap
-    y_rail = draw_tap(-half, half, y, False, gaps=[x for x, *_ in sent_1])
-    rails.append((y_rail, "vss"))
+    # pair_1 through its tap, the pair's well starting under it
+    well_low = y - WELL - 0.5
+    y_rail = draw_tap(-half, half, y, True, gaps=[x for x, *_ in sent_1])
+    rails.append((y_rail, "vdd"))
     y += TAP_HEIGHT + tap_gap(rows["pair_1"][0])
     stubs = []
     y = draw_row(*rows["pair_1"], y, 0.0, stubs, pair_down)
-    stubs = to_rail(stubs, "vss", y_rail)
+    stubs = to_rail(stubs, "vdd", y_rail)
     draw_channel(res_stubs + [upper(s) for s in stubs if s[3] not in LATCH], channel_r, order_r, buses)
     rising = [s for s in stubs if s[3] in LATCH]
     channel_a = y
     y += len(order_a) * BUS_PITCH + ROW_GAP
 
     # pair_2 through its tap
-    y_rail = draw_tap(-half, half, y, False, gaps=[x + shift_2 for x, *_ in sent_2])
-    rails.append((y_rail, "vss"))
+    y_rail = draw_tap(-half, half, y, True, gaps=[x + shift_2 for x, *_ in sent_2])
+    rails.append((y_rail, "vdd"))
     y += TAP_HEIGHT + tap_gap(rows["pair_2"][0])
     stubs = []
     y = draw_row(*rows["pair_2"], y, shift_2, stubs, pair_down)
-    stubs = to_rail(stubs, "vss", y_rail)
+    stubs = to_rail(stubs, "vdd", y_rail)
     draw_channel(rising + [upper(s) for s in stubs if s[3] not in LATCH], channel_a, order_a, buses)
     rising = [s for s in stubs if s[3] in LATCH]
+    wells.append((well_low, y))
 
-    # loads in their own frame, tap at the bottom, mirrored over the channel
+    # latch in its own frame, tap at the bottom, mirrored over the channel
     channel_b = y
     channel_top = y + len(order_b) * BUS_PITCH
-    islands, width = rows["load"]
+    islands, width = rows["latch"]
     local_top = TAP_HEIGHT + tap_gap(islands) + row_height(islands)
     axis = (channel_top + local_top) / 2
     frame["axis"] = axis
-    local_rail = draw_tap(-half, half, 0.0, True)
+    local_rail = draw_tap(-half, half, 0.0, False)
     stubs = []
-    draw_row(islands, width, TAP_HEIGHT + tap_gap(islands), shift_load, stubs, ("vdd",))
-    stubs = to_rail(stubs, "vdd", local_rail)
+    draw_row(islands, width, TAP_HEIGHT + tap_gap(islands), shift_latch, stubs, ("vss",))
+    stubs = to_rail(stubs, "vss", local_rail)
     frame["axis"] = None
     y_rail = 2 * axis - local_rail
-    rails.append((y_rail, "vdd"))
+    rails.append((y_rail, "vss"))
     stubs = [(x, 2 * axis - hi, 2 * axis - lo, n) for x, lo, hi, n in stubs]
     draw_channel(rising + stubs, channel_b, order_b, buses)
-    well.append(channel_top + 0.3)
     y = 2 * axis
 
-    # output stages, p_out on the loads' tap
-    islands, width = rows["p_out"]
+    # NMOS output row on the latch's tap
+    islands, width = rows["n_out"]
     y += tap_gap(islands)
     stubs = []
-    y = draw_row(islands, width, y, 0.0, stubs, ("vdd",))
-    stubs = to_rail(stubs, "vdd", y_rail)
-    y = draw_channel(stubs, y, channel_order(stubs, ROWS["p_out"][2]), buses)
-    well.append(y)
+    y = draw_row(islands, width, y, 0.0, stubs, ("vss",))
+    stubs = to_rail(stubs, "vss", y_rail)
+    y = draw_channel(stubs, y, channel_order(stubs, ROWS["n_out"][2]), buses)
     y += ROW_GAP + WELL_GAP
 
-    y = nmos_row("n_out", y)
+    # PMOS output row in its own well
+    well_low = y - WELL - 0.5
+    y = tap_row("p_out", y)
+    wells.append((well_low, y))
 
     draw_trunks(buses, rails, y)
-
-    # one well over both pmos rows
-    box("nwell", -half - WELL - 0.5, min(well), half + WELL + 0.5, max(well))
+    for low, high in wells:
+        box("nwell", -half - WELL - 0.5, low, half + WELL + 0.5, high)
 
 
 draw()
