@@ -50,6 +50,8 @@ LDCN   dcn   vgn   1g
 .nodeset v(outp)={vcm-0.3} v(outn)={vcm-0.3} v(vgp)={vcm} v(vgn)={vcm}
 .param guess_stage1p = {vdd-0.7}  guess_stage1n = {vdd-0.7}  guess_loadgate = {vdd-0.8}
 .param guess_ota_tail = 0.3  guess_drain1p = 0.5  guess_drain1n = 0.5
+.param guess_cmgate = 0.8  guess_cmlag = 0.8  guess_cmsense = {vcm-0.3}  guess_cmtail = {vdd-0.5}  guess_cmmirror = 0.6  guess_tailbias = {vdd-0.7}  guess_millerp = {vdd-0.7}  guess_millern = {vdd-0.7}  guess_pbias = {vdd-0.7}  guess_start = 0  guess_mirror_x = {vdd-0.6}  guess_mirror_y = {vdd-0.6}
+.nodeset v(xint.xota.cmgate)={guess_cmgate} v(xint.xota.cmlag)={guess_cmlag} v(xint.xota.cmsense)={guess_cmsense} v(xint.xota.cmtail)={guess_cmtail} v(xint.xota.cmmirror)={guess_cmmirror} v(xint.xota.tailbias)={guess_tailbias} v(xint.xota.millerp)={guess_millerp} v(xint.xota.millern)={guess_millern} v(xint.xbias.pbias)={guess_pbias} v(xint.xbias.start)={guess_start} v(xint.xcmp.mirror_x)={guess_mirror_x} v(xint.xcmp.mirror_y)={guess_mirror_y}
 .nodeset v(xint.xota.stage1p)={guess_stage1p} v(xint.xota.stage1n)={guess_stage1n}
 + v(xint.xota.loadgate)={guess_loadgate} v(xint.xota.tail)={guess_ota_tail}
 + v(xint.xota.drain1p)={guess_drain1p} v(xint.xota.drain1n)={guess_drain1n}
@@ -153,6 +155,30 @@ let guess = v(xint.xota.drain1p)
 alterparam guess_drain1p = $&guess
 let guess = v(xint.xota.drain1n)
 alterparam guess_drain1n = $&guess
+let guess = v(xint.xota.cmgate)
+alterparam guess_cmgate = $&guess
+let guess = v(xint.xota.cmlag)
+alterparam guess_cmlag = $&guess
+let guess = v(xint.xota.cmsense)
+alterparam guess_cmsense = $&guess
+let guess = v(xint.xota.cmtail)
+alterparam guess_cmtail = $&guess
+let guess = v(xint.xota.cmmirror)
+alterparam guess_cmmirror = $&guess
+let guess = v(xint.xota.tailbias)
+alterparam guess_tailbias = $&guess
+let guess = v(xint.xota.millerp)
+alterparam guess_millerp = $&guess
+let guess = v(xint.xota.millern)
+alterparam guess_millern = $&guess
+let guess = v(xint.xbias.pbias)
+alterparam guess_pbias = $&guess
+let guess = v(xint.xbias.start)
+alterparam guess_start = $&guess
+let guess = v(xint.xcmp.mirror_x)
+alterparam guess_mirror_x = $&guess
+let guess = v(xint.xcmp.mirror_y)
+alterparam guess_mirror_y = $&guess
 alterparam kick = 0
 reset
 op

@@ -106,8 +106,8 @@ XCB replica_gate vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 
 * The replica loop's own noise would move the trip point at full strength, so
 * the comparator's tail gates see it through a pole near 500 kHz.
-XRF replica_gate bias_cmp vss sky130_fd_pr__res_high_po w=0.35 l=270 mult=1
-XCF bias_cmp vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22 mult=1 m=1
+XRF replica_gate bias_cmp vss sky130_fd_pr__res_high_po w=0.35 l=60 mult=1
+XCF bias_cmp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mult=1 m=1
 
 * ==============================================================================
 * Start-up
