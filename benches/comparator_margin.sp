@@ -123,7 +123,7 @@ let h_m6 = abs(@m.xdut.xm6.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm6.
 let margin = 10
 let margin_far = 10
 echo "margin table, mV over Vdsat: device, resting half, far half"
-foreach device h_m1a h_m2a h_m0p h_m0n h_m3 h_m4 h_m5 h_m6
+foreach device h_m1a h_m2a h_m0p h_m0n
   let rest_min = vecmin($device + 10*(1 - resting))
   let far_min = vecmin($device + 10*(1 - far))
   let rest_mv = rest_min*1000
@@ -135,6 +135,18 @@ foreach device h_m1a h_m2a h_m0p h_m0n h_m3 h_m4 h_m5 h_m6
   if far_min < margin_far
     let margin_far = far_min
   end
+end
+
+* The latch loads are printed but not judged. A cross device holds its node
+* low in triode until the trip, and a diode cannot leave saturation, so the
+* model's Vdsat says nothing about their headroom.
+echo "latch loads, mV over Vdsat: device, resting half, far half"
+foreach device h_m3 h_m4 h_m5 h_m6
+  let rest_min = vecmin($device + 10*(1 - resting))
+  let far_min = vecmin($device + 10*(1 - far))
+  let rest_mv = rest_min*1000
+  let far_mv = far_min*1000
+  echo "  $device $&rest_mv $&far_mv"
 end
 let margin_mv = margin*1000
 let margin_far_mv = margin_far*1000

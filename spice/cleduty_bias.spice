@@ -92,7 +92,7 @@ XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9
 * 1 uA pull-up, a tenth of the OTA unit current, through a PMOS mirror
 XNM pbias bias_ota vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 mult=1 m=1
 XPM pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
+XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 
 * stability bench opens the loop across this resistor
 XRL amp_drain replica_gate vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
