@@ -32,12 +32,12 @@ SIZES = {
     "XM2F":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM2G":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM2H":  ("pfet_lvt",    4.0,   0.35,  1,       1),
-    "XM0P":  ("pfet",        8.0,   1.0,   10,      1),
-    "XM0N":  ("pfet",        8.0,   1.0,   10,      1),
-    "XM3":   ("nfet_lvt",    3.0,   0.15,  1,       1),
-    "XM4":   ("nfet_lvt",    3.0,   0.15,  1,       1),
-    "XM5":   ("nfet_lvt",    3.0,   0.15,  1,       8),
-    "XM6":   ("nfet_lvt",    3.0,   0.15,  1,       8),
+    "XM0P":  ("pfet_lvt",    12.0,  0.5,   40,      1),
+    "XM0N":  ("pfet_lvt",    12.0,  0.5,   40,      1),
+    "XM3":   ("nfet_lvt",    3.5,   0.15,  1,       1),
+    "XM4":   ("nfet_lvt",    3.5,   0.15,  1,       1),
+    "XM5":   ("nfet_lvt",    3.5,   0.15,  1,       7),
+    "XM6":   ("nfet_lvt",    3.5,   0.15,  1,       7),
     "XM7":   ("nfet_lvt",    1.5,   0.15,  1,       1),
     "XM8":   ("nfet_lvt",    1.5,   0.15,  1,       1),
     "XM9":   ("pfet_lvt",    4.0,   0.35,  1,       1),
@@ -418,14 +418,20 @@ def abba(count, offset=0):
     return ["AB"[((i + 1) // 2 + offset) % 2] for i in range(count)]
 
 
-def tail_row():
+def tail_rows():
+    """Both halves over two rows, finger pairs in ABBA order, the second row
+    the complement of the first."""
     a, b = fingers_of("XM0P"), fingers_of("XM0N")
-    unit = 2 if len(a) % 2 == 0 and len(b) % 2 == 0 else 1
-    order = []
-    for label in abba(2 * len(a) // unit):
-        source = a if label == "A" else b
-        order += [source.pop() for _ in range(unit)]
-    return order + a + b
+    unit = 2
+    labels = (len(a) + len(b)) // unit // 2
+    rows = []
+    for r in range(2):
+        order = []
+        for label in abba(labels, r):
+            source = a if label == "A" else b
+            order += [source.pop() for _ in range(unit)]
+        rows.append(order)
+    return rows
 
 
 def pair_rows():
@@ -445,13 +451,18 @@ def pair_rows():
 
 
 def latch_row():
-    """Latch in one island, diodes at its ends and cross devices in drain
-    pairs about the centre, with the x and y copies of the output stages
-    beside it under the same gate bars."""
-    pairs = SIZES["XM5"][3] * SIZES["XM5"][4] // 2
-    cross = abba(pairs) + abba(pairs, 1)
-    names = ["XM3"] + [("XM5" if label == "A" else "XM6") for label in cross for _ in range(2)] + ["XM4"]
-    latch = [fingers_of(n)[0] for n in names]
+    """Latch in one island, each diode sharing its drain with a cross device
+    at the island's ends and the rest in drain pairs, ABBA about the centre,
+    with the x and y copies of the output stages beside it under the same
+    gate bars."""
+    side_x = fingers_of("XM3") + fingers_of("XM5")
+    side_y = fingers_of("XM6") + fingers_of("XM4")
+    pairs = len(side_x) // 2
+    latch = []
+    for label in abba(pairs) + abba(pairs, 1):
+        source = side_x if label == "A" else side_y
+        latch += [source.pop(0) for _ in range(2)]
+    latch += side_x + side_y
     return fingers_of("XM7") + fingers_of("XM12") + latch + fingers_of("XM8") + fingers_of("XM11")
 
 
@@ -464,6 +475,7 @@ def output_rows():
 
 n_out, p_out = output_rows()
 pair_2, pair_1 = pair_rows()
+tail_1, tail_2 = tail_rows()
 
 # The pair rows send their sources and gates down through their taps and
 # only their drains up. The latch hangs upside down over the channel of
@@ -474,7 +486,8 @@ pair_2, pair_1 = pair_rows()
 
 #  row       fingers     share   swapped  gathered  well
 ROWS = {
-    "tail":   (tail_row(),  True,   False,   False,    True),
+    "tail_1": (tail_1,      True,   False,   False,    True),
+    "tail_2": (tail_2,      True,   False,   False,    True),
     "rdeg":   (None,        True,   True,    False,    False),
     "pair_1": (pair_1,      True,   False,   False,    True),
     "pair_2": (pair_2,      True,   True,    False,    True),
@@ -509,6 +522,11 @@ TRUNK["vss"] = -(len(TRUNKS) + 0.5) * TRUNK_PITCH
 FIRST = ["x", "y", "source_p", "source_n"]
 MIRROR = {"x": "y", "y": "x", "source_p": "source_n", "source_n": "source_p"}
 LATCH = ["x", "y"]
+
+# The x and y buses of a channel leave one level empty between them,
+# because their coupling counts about twice in the latch's regeneration. A
+# vss shield there took more from x and y to ground than it saved.
+SPACER = "spacer"
 
 # ==============================================================================
 # Drawing
@@ -654,7 +672,8 @@ def draw_channel(stubs, y0, order, buses):
     for nets in order:
         for net in nets:
             xs = [x for x, *_, n in stubs if n == net]
-            buses.append((min(xs), max(xs), level[net], net.split("@")[0]))
+            if xs:
+                buses.append((min(xs), max(xs), level[net], net.split("@")[0]))
     return y0 + len(order) * BUS_PITCH
 
 
@@ -740,14 +759,14 @@ def draw():
     sent_1 = [upper(s) for s in dry(rows["pair_1"], pair_down) if s[3] not in LATCH + ["vdd"]]
     rising = [s for s in dry(rows["pair_1"], pair_down) if s[3] in LATCH]
     sent_2 = [upper(s) for s in dry(rows["pair_2"], pair_down) if s[3] not in LATCH + ["vdd"]]
-    orders = [[(a,), (b,)] + channel_order(sent_2, ROWS["pair_2"][2]) for a, b in (LATCH, LATCH[::-1])]
+    orders = [[(a,), (SPACER,), (b,)] + channel_order(sent_2, ROWS["pair_2"][2]) for a, b in (LATCH, LATCH[::-1])]
     order_a, shift_2 = plan(rising, sent_2, orders, blocked=[TRUNK["vdd"]])
 
     # latch hung over the channel of pair_2
     below = [s for s in dry(rows["pair_2"], pair_down, shift_2) if s[3] in LATCH]
     above = [s for s in dry(rows["latch"], ("vss",)) if s[3] != "vss"]
     outer = [n for n in sorted(set(n for *_, n in above)) if n not in LATCH]
-    orders = [[(a,), (b,)] + pack(outer, above) for a, b in (LATCH, LATCH[::-1])]
+    orders = [[(a,), (SPACER,), (b,)] + pack(outer, above) for a, b in (LATCH, LATCH[::-1])]
     order_b, shift_latch = plan(below, above, orders)
 
     shifts = {"pair_2": shift_2, "latch": shift_latch}
@@ -770,7 +789,8 @@ def draw():
         return draw_channel(stubs, y, channel_order(stubs, ROWS[name][2]), buses) + ROW_GAP
 
     # tail in its own well
-    y = tap_row("tail", y)
+    y = tap_row("tail_1", y)
+    y = tap_row("tail_2", y)
     wells.append((-WELL - 0.5, y))
     y += WELL_GAP
 
