@@ -23,15 +23,15 @@ XLOOP inp inn vcm vrefp vrefn iref test_en pwm pwmb vgp vgn outp outn outp outn 
 * test switch
 XSW inp inn rinp rinn vcm test_en vdd vss cleduty_testsw
 
-* Rin: 8.9 kohm of poly, the series gate makes 9 kohm; the four resistors
+* Rin: 7.9 kohm of poly, the series gate makes 8 kohm; the four resistors
 * are most of the integrator's noise, so R is low and C large
-XRINP rinp vgp vss sky130_fd_pr__res_high_po w=1 l=26.7 mult=1
-XRINN rinn vgn vss sky130_fd_pr__res_high_po w=1 l=26.7 mult=1
+XRINP rinp vgp vss sky130_fd_pr__res_high_po w=1 l=23.7 mult=1
+XRINN rinn vgn vss sky130_fd_pr__res_high_po w=1 l=23.7 mult=1
 
-* C: 8.0 pF in four 31.7 um units, top plate on the virtual ground; with 9 kohm
+* C: 9.3 pF in four 34.1 um units, top plate on the virtual ground; with 8 kohm
 * it centres the limit cycle between its limits
-XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 mult=4 m=4
-XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 mult=4 m=4
+XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=34.1 l=34.1 mult=4 m=4
+XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=34.1 l=34.1 mult=4 m=4
 
 * integrator amplifier, output common mode from the bias divider
 XOTA vgp vgn drvp drvn outp outn vocm vrefp bias_ota vdd vss cleduty_ota

@@ -87,9 +87,10 @@ XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.625 nf=1 ad=0
 
 * wide and in weak inversion, so that drain_a rests near the latch's own
 * level at the trip and XNC sees the latch's drain voltage
-XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=3 m=3
 
-* 1 uA pull-up, a tenth of the OTA unit current, through a PMOS mirror
+* 10 uA pull-up through a PMOS mirror; it slews replica_gate out of the
+* triode state within a few us, where 1 uA took tens
 XNM pbias bias_ota vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 mult=1 m=1
 XPM pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10

@@ -19,7 +19,7 @@ XMPP swp d vrefp vrefp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=5
 * vrefn switch, Ron near the vrefp switch at tt
 XMNP swp d vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 mult=1 m=1
 * Rdac: same poly as Rin, so the switches' Ron appears as gain error only
-XRP swp outp vss sky130_fd_pr__res_high_po w=1 l=26.7 mult=1
+XRP swp outp vss sky130_fd_pr__res_high_po w=1 l=23.7 mult=1
 
 * ==============================================================================
 * N side, driven by db
@@ -27,7 +27,7 @@ XRP swp outp vss sky130_fd_pr__res_high_po w=1 l=26.7 mult=1
 
 XMPN swn db vrefp vrefp sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 mult=1 m=1
 XMNN swn db vrefn vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 mult=1 m=1
-XRN swn outn vss sky130_fd_pr__res_high_po w=1 l=26.7 mult=1
+XRN swn outn vss sky130_fd_pr__res_high_po w=1 l=23.7 mult=1
 
 * ==============================================================================
 * Estimated wire loads
