@@ -21,11 +21,14 @@ The loop is first order. The input drives an active-RC integrator (a fully
 differential two-stage Miller OTA with continuous-time common-mode feedback,
 res_high_po resistors and MIM capacitors) through Rin. A 1-bit resistive DAC
 switched between vrefp and vrefn returns the full scale through Rdac, and a
-hysteresis comparator (an input pair with a cross-coupled load and an inverter
-buffer) closes the loop. The comparator's buffer drives both ``pwm`` and the
-DAC, so the DAC current edges follow the ``pwm`` edges. A bias generator fed by
-``iref`` holds the comparator's trip point through a replica loop and sets the
-integrator's output common mode at 1.0 V. A transmission-gate test switch ties
+hysteresis comparator closes the loop. The comparator is a degenerated
+pfet_01v8_lvt pair between PMOS tail halves, driving an NMOS latch load and an
+inverter buffer. The buffer drives both ``pwm`` and the DAC, so the DAC
+current edges follow the ``pwm`` edges. A bias generator fed by ``iref`` holds
+the comparator's trip point through a replica loop. The integrator's output
+common mode is 0.575 V, a tap of a reference string that runs from vrefp
+through vrefn to vss at one unit current, so the string draws no DC current
+through the vrefn pin. A transmission-gate test switch ties
 the integrator input to ``vcm`` for production test, and a SystemVerilog
 controller (``cleduty_counter``) counts the periods and the high time of
 ``pwm`` on the tester's 100 MHz clock.
@@ -100,13 +103,6 @@ values and the corners where they occur. The table is written by
 
 .. include:: results_table.rst
 
-The comparator_delay and comparator_margin rows are missed. The delay is
-5.02 ns at ss_hot and 3.71 ns at tt against 3 ns, of which the latch takes
-4.09 ns at ss_hot. Three recorded attempts found no design that meets it
-within the 50 mV saturation margins at 1.62 V. The comparator's tail halves
-keep -22 mV of drain-source margin at ss_hot while the input approaches a
-trip, against 50 mV, and the input pair keeps 201 mV.
-
 5 Typical characteristics
 =========================
 
@@ -144,21 +140,33 @@ named in section 4, with the comparator extracted, and the layout by
 6.1 Procedure
 -------------
 
-A production tester checks each part with its input shorted, through the
-controller ``cleduty_counter`` on the tester's 100 MHz clock. The source on
-``inp`` and ``inn`` may stay connected, because the series gates open in test
-mode.
+A production tester checks each part through the controller
+``cleduty_counter`` on the tester's 100 MHz clock. In test mode the series
+gates open and the shunt gates tie the modulator input to ``vcm``, so the
+loop sees a shorted input whatever the source on ``inp`` and ``inn`` does.
+The tester runs two windows, each from its own ``start``, with inp - inn
+driven to +0.3 V in one and to -0.3 V in the other, at 0.9 V common mode and
+through at most 100 ohm per side.
 
 1. Apply the supply, the references and ``iref``, hold ``rst_n`` low, and run
    the 100 MHz clock.
 2. Release ``rst_n`` and wait until the loop has started (the startup row of
    section 4).
-3. Raise ``start``. The controller raises ``test_en``, waits 256 clock cycles
+3. Drive inp - inn to +0.3 V.
+4. Raise ``start``. The controller raises ``test_en``, waits 256 clock cycles
    for the loop to settle on the shorted input, and then counts over WINDOW
    clock cycles (2048 in the product).
-4. Wait for ``done``. The controller drops ``test_en`` at the same edge.
-5. Read ``period_count`` and ``high_count`` and compare them with the pass
+5. Wait for ``done``. The controller drops ``test_en`` at the same edge.
+6. Read ``period_count`` and ``high_count`` and compare them with the pass
    window of section 6.3.
+7. Drop ``start``, drive inp - inn to -0.3 V, and repeat steps 4 to 6.
+
+A good part reads a duty of 1/2 within the pass window in both windows, and
+it passes only when both windows pass. A series gate that stays closed, or a
+shunt gate that stays open, lets the driven source reach the integrator and
+moves the duty out of the window in at least one of them. A single window
+spanning both polarities would average such a duty back to 50%, which is why
+each polarity is counted from its own ``start``.
 
 6.2 Controller pins and registers
 ---------------------------------
@@ -182,35 +190,49 @@ high_count     out        12    clock cycles with pwm high in the window, satura
 6.3 Pass window
 ---------------
 
-A part passes when both registers lie in the window below. The limit cycle of
-a part within the specification runs at 3.5 to 7 MHz, so ``period_count`` lies
-within WINDOW times 3.5 MHz / 100 MHz to WINDOW times 7 MHz / 100 MHz. The
-duty of a shorted part is 1/2, but when the limit cycle lies within a few kHz
-of 100 MHz / n every edge meets the same clock phase, and a window that ends
-inside a period adds up to a quarter of one. The window for ``high_count``
-therefore allows one count per counted period and a quarter period besides.
+A part passes when both registers lie in the window below in both of its
+windows. The limit cycle of a part within the specification runs at 3.5 to
+7 MHz, so ``period_count`` lies within WINDOW times 3.5 MHz / 100 MHz to
+WINDOW times 7 MHz / 100 MHz. The production window of 2048 cycles rounds
+these limits inward (71.68 up to 72, 143.36 down to 143), so that no part
+outside 3.5 to 7 MHz passes. The testmode bench's window of 256 cycles rounds
+them outward (8.96 down to 8, 17.92 up to 18), so that no design inside the
+specification fails on the count's phase, and the bench also holds both
+registers to the counts of the sampled ``pwm`` edges. The duty of a shorted
+part is 1/2, but when the limit cycle lies within a few kHz of 100 MHz / n
+every edge meets the same clock phase, and a window that ends inside a period
+adds up to a quarter of one. The window for ``high_count`` therefore allows
+one count per counted period and a quarter period besides.
 
 =============  ==========================================  ============  ==========
 register       pass window                                 WINDOW 2048   WINDOW 256
 =============  ==========================================  ============  ==========
-period_count   3.5 to 7 MHz over WINDOW cycles             72 to 143     8 to 18
+period_count   3.5 to 7 MHz over WINDOW cycles, rounded    72 to 143     8 to 18
+               inward at 2048 and outward at 256
 high_count     WINDOW/2 plus or minus (period_count +      1024 +- 108   128 +- 19
                WINDOW / (4 period_count) + 1)              at 5 MHz      at 5 MHz
 =============  ==========================================  ============  ==========
 
-The input offset is judged by the mismatch run of section 4, not by this test.
+The test mode does not screen the input offset. The ``high_count`` window
+spans about plus or minus 53 mV of offset at 5 MHz in 2048 cycles, so the
+offset is covered by the mismatch run of section 4 instead.
 
 7 Noise
 =======
 
-The noise figure is an estimate from .noise, because ngspice has no periodic
+The noise figures are estimates from .noise, because ngspice has no periodic
 noise analysis and its devices make no noise in a transient. The integrator is
 linearised with its DAC held and its input at the full scale that cancels it,
 and its output noise is referred to the input through its own gain. The
-comparator's noise, with the integrator's above the limit-cycle frequency, is
-sampled at every edge, folded at twice 3.5 MHz (the lowest frequency the
-specification allows) and shaped by the integrator's inverse gain. The two
-parts are added in power over 1 kHz to 500 kHz.
+comparator's noise is referred to its differential input. With the
+integrator's noise above the limit-cycle frequency, it is sampled at every
+edge, folded and shaped by the integrator's inverse gain. The input_noise row
+folds it at twice 3.5 MHz, the lowest zero-input frequency that the
+specification allows. The input_noise_range row folds it at twice 2.24 MHz,
+the lowest limit-cycle frequency at plus or minus 0.3 V (3.5 MHz times
+1 - 0.6^2). Both limits are 45 uV. The two parts are added in power over
+1 kHz to 500 kHz, and the noise bench prints the comparator's largest noise
+contributors.
 
 8 Model
 =======

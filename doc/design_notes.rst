@@ -7,7 +7,8 @@ Cleduty design notes
 ====================
 
 Each note is a failure seen in simulation or in a check of the kit, with its
-cause and the fix. Figures are from the schematic.
+cause and the fix. Figures are from the schematic unless the note names the
+wiring estimates or the extracted layout.
 
 1 Kit and devices
 =================
@@ -211,16 +212,21 @@ output stage at half width                    4.77        334       159, -52
 first inverters at twice the width            4.69        373       159, -52
 ============================================  ==========  ========  ==============
 
-More current is the only lever that moves the latch, and each step of it
+More current is the only lever that moves this latch, and each step of it
 takes the headroom that the saturation rule needs at 1.62 V. The lowest
-figure within the 0.9 mW that the comparator may add (3.17 ns) still misses
-2.5 ns on the schematic and leaves the pair 229 mV into triode. The design
-keeps RDEG at 6 um. On the extracted first layout the bench gives 4.11 ns at
+figure within the 0.9 mW that the comparator may add (3.17 ns) still missed
+2.5 ns on the schematic and left the pair 229 mV into triode. The first design
+kept RDEG at 6 um. On the extracted first layout the bench gave 4.11 ns at
 tt and 5.37 ns at ss_hot, with 22 fF of wiring on each latch node, and on the
 compacted layout with the final replica (note 4.9) 3.71 ns at tt, 2.53 ns at
 ff_cold, 3.32 ns at ss_cold and 5.02 ns at ss_hot (continuous-integration run
-on commit d60d9dd). The row stands in ``signoff/pending`` with this third
-attempt and its best figure.
+on commit d60d9dd).
+
+That limit belongs to this polarity only. In an NMOS pair with
+pfet_01v8_lvt loads the loads cannot be shorter than 0.35 um, and that length
+fixes C Vov / I in the latch. The comparator was turned over to a
+pfet_01v8_lvt pair into an nfet_01v8_lvt latch at L = 0.15 um, which meets
+the row extracted (notes 9.2 and 9.3).
 
 4.8 Input pair out of saturation after a trip
 ---------------------------------------------
@@ -555,3 +561,181 @@ corners).
 In the first cut of the controller benches Icarus 13 evaluated ``$isunknown``
 wrongly inside an ``if``, so the check could not be trusted to find an X on an
 output. Both benches now detect X and Z with a reduction operator instead.
+
+9 Turned-over comparator and its loop
+=====================================
+
+9.1 Comparator noise counted at half
+------------------------------------
+
+The noise bench drove the lone comparator with ac 1 on one input while a
+B-source put the inverse on the other. The pair then saw 2 V per volt of
+source, and inoise came out at half the differential density. Setting ac 0.5
+on the source does not help, because ngspice's .noise drives its input source
+at unit AC whatever the deck gives. The driving source is now the differential
+level, and each input follows it by half. The test case deck
+``tests/cases/noise_referral.sp`` puts known resistor noise behind an ideal
+differential stage and checks the referral. On the first design with the
+extracted comparator (run on commit c5efa62) the noise row read 35.5 uV at
+ss_hot with the old count and 42.1 uV with the differential count, and
+46.9 uV when folded at 2.24 MHz.
+
+9.2 First turned-over cut too slow and too noisy
+------------------------------------------------
+
+The first turned-over cut had six 4/0.35 fingers a side in the pair, RDEG of
+w = 2, l = 2, cross devices of six diode units and a replica step of 0.3 V.
+The comparator bench gave 3.09 ns at ss_hot and a trip-level noise of 1.7e-3
+of the trip, on the schematic with 20 fF wiring estimates. RDEG carried only
+about 40 mV of the trip. The rest is the difference between the pair's two
+Vsg at the latch's current ratio, so a shorter RDEG barely moved the tail
+current. A replica step of 0.35 V raised the trip and the current together,
+which cut the delay and also the noise relative to the trip.
+
+9.3 Tail halves in triode at ss_cold
+------------------------------------
+
+With pfet_01v8 tails (W = 80, L = 1) the replica drove bias_cmp down to
+0.06 V at ss_cold, and the tails still kept -193 mV over Vdsat. The lvt
+pair's own Vsg at -40 C leaves them only about 0.14 V. Wide lvt tails (40
+fingers of 12/0.5 a half) brought the margin to 1 to 40 mV. The common mode
+vocm then moved from 0.60 to 0.575 V, a unit and a half below vrefn on the
+reference string, which gave the tails 74 mV at ss_cold. The latch loads grew
+from 3.0 to 3.5 um, so that the latch node x sits lower and the pair keeps
+62 mV at ss_hot. The margins are from the comparator_margin bench on the
+schematic. A cross-to-diode ratio of seven instead of nine trips at a higher
+current, which bought back the delay. The comparator bench gives 2.38 ns at
+ss_hot on the schematic with 20 fF wiring estimates and 2.67 ns extracted.
+
+9.4 Latch loads not judged by the margin row
+--------------------------------------------
+
+The comparator_margin bench first took the latch loads into its minimum and
+read -176 mV at ss_hot on the schematic. A cross device holds its node low in
+triode until the trip, and a diode cannot leave saturation, so BSIM's Vdsat
+gives no headroom figure for either of them. The off-side diode, in
+subthreshold, even reads a negative margin. The row now judges the pair and
+the tail halves, and the bench prints the loads' figures beside it.
+
+9.5 Frequency spread from the latch loads
+-----------------------------------------
+
+A 32-sample mismatch run of the lone comparator's trip points at tt gave a
+sigma of the hysteresis width of 4.1 to 5.5% over the sizings tried, against
+the 1.9% that the frequency_mismatch row allows. Further runs switched off
+one group's mismatch at a time with a very large ``mult``, which scales only
+the kit's mismatch term and leaves the current alone. Of a 28 mV width sigma,
+the comparator's latch loads gave about 24 mV and the replica's latch loads
+about 17 mV, while the pair, the tails, RDEG and the error amplifier were
+negligible. The L = 0.15 um loads that the delay needs are only 0.5 um2 each.
+
+The sizings below were tried. Every figure in this note is from the
+schematic.
+
+=============================================  ===========  ==================
+change                                         width sigma  delay
+=============================================  ===========  ==================
+loads of four times the area at L = 0.3 um     2.6%         5.6 ns at ss_hot
+replica loads at L = 0.45 um                   3.4%
+two diode units, cross devices doubled         no gain      3.7 ns
+replica four times larger                      3.5%
+first design (NMOS pair, PMOS loads)           1.96%        row missed
+=============================================  ===========  ==================
+
+Only the first design's polarity held the matching row, and it could not
+meet the delay. No sizing of the turned-over latch that was tried meets both
+the 1.9% and the delay row, because the loads' area and their length set the
+two against each other.
+
+9.6 CMFB sinks in the noise path
+--------------------------------
+
+The OTA's integrating CMFB injects its correction at the cascode sources, so
+its sinks sit in the signal path. With sinks of W = 4, L = 0.5 their flicker
+and channel noise made 35% of the integrator's noise at ss_hot (33.4 uV).
+Sinks of W = 8, L = 2 brought the integrator to 28.2 uV at 12 kohm, but their
+gate capacitance took the CMFB margin down to 50 degrees at ff_cold, and
+sinks of W = 16 to 38 degrees. A lag network of 10 kohm and 12.8 pF, with its
+zero near 1.2 MHz, restored 62 to 70 degrees. The figures are from the
+ota_loop and noise benches on the schematic.
+
+9.7 Integrator resistors
+------------------------
+
+At 12 kohm the four integrator resistors made three quarters of the
+integrator's noise. R fell to 8 kohm with C grown to 9.3 pF. The tail-gate
+filter went from 250 kohm and 1 pF to 60 kohm and 3.2 pF, which leaves about
+a quarter of its thermal noise power. The noise bench then read 37.9 uV
+(input_noise) and 43.3 uV (input_noise_range) at ss_hot, on the schematic
+with 20 fF wiring estimates.
+
+9.8 OTA for vocm near 0.6 V
+---------------------------
+
+Moving the output common mode near 0.6 V met five failures in the OTA, all
+on the schematic. Degenerated PMOS CMFB pairs with a proportional CMFB left
+-21 mV of output offset at ff_cold, a mirror error divided by a
+transconductance that stability limits, and an integrating error amplifier
+with an RC lag replaced them. The same pairs put their tails in triode at
+ss_cold, where the lvt PMOS threshold is about 0.71 V, with 112 mV of offset,
+and a wide undegenerated pair on a 100 kohm resistive average took their
+place. Too much Miller resistance put the zero under the crossing at ss_cold
+(crossing 146 to 280 MHz), and Rz is now about 0.85 over the second stage's
+gm at tt. An error amplifier pair at L = 0.5 um gave 5 mV of offset from its
+drain mismatch, and it is now at L = 1 um. Bypass capacitors of 0.5 pF on the
+sense resistors lowered the second pole, and they are now 0.2 pF.
+
+9.9 Held benches on the balanced latch point
+--------------------------------------------
+
+With the new OTA the first Newton solve of the held benches failed, and gmin
+stepping, which drops nodesets, found the comparator's balanced point
+(x = y = 0.67 V on the schematic, with pwm and pwmb both high). The benches
+now give guesses for the CMFB's nodes (cmgate, cmlag, cmsense, cmtail,
+cmmirror), tailbias, the Miller nodes, pbias, start and the comparator's
+mirror nodes, and Newton converges directly. The guesses were refined from a
+first solve with 500 uA pulled out of y.
+
+9.10 Replica loop slow out of its triode state
+----------------------------------------------
+
+The start-up bench's forced case holds replica_gate and bias_cmp at vss until
+1 us. With a 1 uA pull-up the error amplifier took tens of microseconds to
+charge about 14 pF of tail gates and capacitors, and the loop still ran at
+2 mA of tail current at 13 us. A 10 uA pull-up settles the forced case in
+2.4 to 3.1 us over the corners (start-up bench on the schematic). The larger
+current lifted drain_a and lowered the trip by about 6%, so XNG is three
+times wider, which keeps the trip within 3% and the replica loop at 60 to
+74 degrees.
+
+9.11 Figures that differ between signoff and plain ngspice
+----------------------------------------------------------
+
+The kit's spinit sets ngbehavior=hsa. A held bench run in plain ngspice
+without it chose another latch branch, and a trip point moved by 11 mV on the
+schematic. Runs outside signoff copy the kit's spinit as ``.spiceinit``.
+
+9.12 Layout of the turned-over core
+-----------------------------------
+
+The first reorder of the latch split it into two diffusion islands and left
+the second island's gates unconnected, which LVS reported as a mismatch. The
+latch is now one island with the diodes at its ends. The planted cross-gate
+fault then failed DRC (npc.2), because the y gate bar took npc over XM4 only.
+Every stacked gate bar now takes npc over every gate of its island. A vss
+shield between the x and y buses cut their coupling to 2.8 fF but added 2 fF
+to ground on each, and the extracted delay at ss_hot grew from 2.68 to
+2.73 ns. An empty bus level is left between them instead.
+
+The table below gives the extracted wiring capacitance of the final core,
+whose area is 4044 um2. Most of the source capacitance lies inside the
+12 um tail fingers.
+
+=========  ===========
+net        capacitance
+=========  ===========
+x          14.6 fF
+y          16.6 fF
+source_p   62.6 fF
+source_n   64.8 fF
+=========  ===========

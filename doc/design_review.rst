@@ -37,10 +37,10 @@ A finding marked pending has no covering run yet, and its item stands in
      - major
      - Every PMOS in a headroom path is pfet_01v8_lvt. Drain-source margin of
        at least 50 mV is read at ss_cold and ss_hot.
-     - ``ota_loop`` (margin_mv) and ``comparator`` (margin_mv while the input
-       approaches a trip, margin_far_mv after it). The comparator's pair
-       misses after a trip at ss_hot and ss_cold; the item stands in
-       ``signoff/pending``.
+     - ``ota_loop`` (margin_mv) and ``comparator_margin`` in
+       ``signoff/margins.toml`` (pair and tail halves while the input
+       approaches a trip). Met, with 62 mV at ss_hot and 74 mV at ss_cold on
+       the schematic.
    * - DR3
      - The low resistor corner, tc2 and the MIM edge widen the RC spread to
        1.356 and 0.732, and the first cut ran under 3.5 MHz at ss_hot.
@@ -169,17 +169,22 @@ pending stands in ``signoff/pending``.
      - The comparator delay at 10 mV beyond the trip point missed 3 ns, and
        the bench gave one number.
      - major
-     - The bench prints the delay of each stage and the kickback. The third
-       attempt and its figures are in design notes 4.7. The row still misses.
+     - The bench prints the delay of each stage and the kickback. The three
+       attempts on the first polarity are in design notes 4.7, and the
+       turned-over comparator is in design notes 9.3.
      - ``comparator`` in ``signoff/cleduty.toml`` and
-       ``signoff/comparator.toml``; pending
+       ``signoff/comparator.toml``. Met, comparator_delay 2.67 ns at ss_hot
+       extracted.
    * - F3
      - The pair's margin while the input approaches a trip was 44 mV at
        ss_hot.
      - minor
-     - The pair now holds 201 mV, but the tail halves lose theirs (design
-       notes 4.10).
-     - ``comparator_margin`` in ``signoff/margins.toml``; pending
+     - In the first design the pair held 201 mV and the tail halves lost
+       theirs (design notes 4.10). Wide lvt tails and a 0.575 V common mode
+       in the turned-over comparator give both their margin (design notes
+       9.3).
+     - ``comparator_margin`` in ``signoff/margins.toml``. Met, 62 mV at
+       ss_hot and 74 mV at ss_cold on the schematic.
    * - F4
      - The DAC switch node jumps beyond its references at every edge, and the
        charge reaches the virtual grounds at a rate that follows f.
@@ -250,3 +255,135 @@ pending stands in ``signoff/pending``.
      - minor
      - The calibration is stated and the model fault aims at model_zero.
      - CPU table in the README
+
+5 Review of the finished specification
+======================================
+
+Findings H1 to H5 come from a review of the finished project, which took a
+whole continuous-integration run on a clean clone, a reading of the netlists,
+benches, measurements and documents, and a scratch study outside the project
+that turned the comparator over. Findings J1 to J5 come from a second reading
+of the changed architecture. No limit was eased. The last column names the
+run that covers each finding and marks it covered or pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The noise bench put ac 1 on one comparator input and its inverse on
+       the other through a B-source, so the pair saw 2 V per volt and the
+       comparator's density came out at half its differential value. At
+       ss_hot the row read 35.5 uV where the differential count gives
+       42.1 uV, and 46.3 uV when folded at 2.35 MHz, over the 45 uV limit.
+     - major
+     - One differential source drives the comparator and each input follows
+       it by half, a test checks the referral against known resistor noise,
+       input_noise folds at 3.5 MHz and the new row input_noise_range at
+       2.24 MHz, and the comparator's noise is cut where its contributors
+       point (design notes 9.1).
+     - ``noise`` with differential drive, ``tests/cases/noise_referral.sp``
+       and its test, rows input_noise and input_noise_range, and the
+       contributor list of measure.contributors at every corner. Covered.
+   * - H2
+     - The test procedure let the pins rest at common mode, so a part whose
+       series gates never open or whose shunt gates never close ran at a duty
+       of 0.5 and passed. The high_count window spans about plus or minus
+       53 mV of offset, and the datasheet did not say that offset goes
+       unscreened.
+     - major
+     - The procedure drives inp - inn to +0.3 V and to -0.3 V through at most
+       100 ohm, states the expected result and says that production test
+       does not screen the offset.
+     - Datasheet section 6 (one window at +0.3 V and one at -0.3 V) and the
+       ``testmode`` bench at +0.3 V. Covered.
+   * - H3
+     - testmode_period_count accepts 8 to 18 counts in 256 cycles, the
+       3.5 to 7 MHz window rounded outward, which with one count of phase
+       passes parts from about 2.7 to 7.4 MHz.
+     - minor
+     - The production window rounds inward. The bench keeps its outward
+       rounding, so that no design inside the specification fails on the
+       count's phase, and the datasheet states both rules.
+     - Datasheet section 6.3 (72 to 143 in 2048 cycles rounded inward, 8 to
+       18 in 256 cycles rounded outward). Covered.
+   * - H4
+     - The design notes called the comparator delay out of reach, which holds
+       only for an NMOS pair with lvt PMOS loads at their 0.35 um minimum
+       length. A scratch study of the turned-over comparator reached 2.29 ns
+       at ss_hot at 0.50 mA, on the schematic with 20 fF of wiring on each
+       latch node, with every device 50 mV over Vdsat.
+     - major
+     - The comparator and its replica are turned over (pfet_01v8_lvt pair,
+       PMOS tail halves, nfet_01v8_lvt latch), vocm moves to 0.575 V on a tap
+       of the reference string, the OTA's output stage and CMFB follow, and C
+       is recentred (design notes 9.2, 9.3 and 9.8).
+     - ``comparator`` in both configurations, extracted, and ``noise`` and
+       ``limit_cycle`` at every corner. Covered.
+   * - H5
+     - At ff, 125 C and 1.62 V with low R and C the replica loop rested in
+       its second state, and the loop ran at 9.26 MHz at a point that the
+       specification's ranges allow.
+     - major
+     - The turned-over replica loop is started from its triode state (J2) on
+       purpose at every corner and must leave it, and the crossings are run
+       again.
+     - ``startup`` forced case at every corner (row startup_forced), covered.
+       The crossing part is pending until the crossings are run again.
+   * - J1
+     - Counted differentially, the first design gave 42.1 uV at ss_hot at
+       zero input and 46.9 uV folded at 2.24 MHz. Recentring C for the
+       scratch study's 217 mV trip would raise the input-referred comparator
+       noise with R C, to about 47 and 53 uV.
+     - major
+     - The noise budget is rebuilt from measured figures, the trip stays near
+       280 mV, R falls with C grown, and the new comparator's noise is
+       measured on its own bench before the loop is rebuilt (design notes
+       9.6 and 9.7).
+     - ``noise``, rows input_noise and input_noise_range, at every corner.
+       Covered.
+   * - J2
+     - With PMOS tails the replica's triode state has replica_gate near vss,
+       while replica_gate at the supply is only the zero-current state. A
+       start from the supply passes with the bad state still there, and a
+       nodeset cannot hold the loop in it.
+     - major
+     - The start-up bench holds replica_gate and bias_cmp at vss through a
+       bench-only source released at 1 us, and the loop must settle within
+       10 us (design notes 9.10).
+     - ``startup`` forced case at every corner (row startup_forced). Covered.
+   * - J3
+     - One window driven at +0.3 V and then at -0.3 V averages the duty. A
+       series gate stuck closed with a working shunt reads 0.65 and then
+       0.35, and the part passes. A bench window of 9 to 17 would pass only
+       up to 6.64 MHz.
+     - major
+     - Each polarity gets its own start and its own judged window, and both
+       must pass. The production window rounds inward, and the bench keeps
+       8 to 18 and also holds the registers to the sampled pwm edges.
+     - Datasheet section 6. Covered.
+   * - J4
+     - At typical the OTA and the rest drew 0.805 mA, the scratch comparator
+       0.50 mA and a replica at the first design's ratio 0.64 mA, 3.54 mW
+       against a budget of 3.4 mW.
+     - minor
+     - The replica is held to at most 1.25 times the comparator's tails, and
+       frequency_mismatch is judged at the replica's final size.
+     - ``limit_cycle`` power at tt, covered. frequency_mismatch pending,
+       design notes 9.5.
+   * - J5
+     - vocm near 0.6 V and the replica's lower gate near 0.49 V lie below
+       vrefn, out of reach of the vrefp to vrefn string, and a tap from vdd
+       would move by about 60 mV over the supply range.
+     - minor
+     - The string continues from vrefn to vss at the same unit current, so
+       it draws no DC current through the vrefn pin and every tap is a
+       resistor ratio.
+     - ``limit_cycle``, ``noise`` and ``comparator``, in which the reference
+       string runs to vss and vocm and the replica's taps are resistor
+       ratios. Covered.
