@@ -69,9 +69,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 13 us, so that the closing stretch lies beyond the 10 us limit
+* 13 us, so that the closing stretch lies beyond the 10 us limit, at the
+* limit_cycle bench's 0.2 ns steps
 save v(pwm) @m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.1n 13u
+tran 0.2n 13u
 let i_cmp_tail = -@m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata startup_loop.txt i_cmp_tail v(pwm)
 
@@ -79,7 +80,7 @@ wrdata startup_loop.txt i_cmp_tail v(pwm)
 alterparam force_on = 1
 reset
 save v(pwm) @m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.1n 13u
+tran 0.2n 13u
 let i_cmp_tail = -@m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata startup_forced.txt i_cmp_tail v(pwm)
 
