@@ -29,8 +29,8 @@ let index = 0
 foreach level -0.3 -0.15 0 0.15 0.3
   alterparam vin = $level
   reset
-  * 0.2 ns steps, as in limit_cycle; against 0.1 ns they moved the
-  * nonlinearity at ss_hot by 0.004% FS
+* 0.2 ns steps, as in limit_cycle; against 0.1 ns they moved the
+* nonlinearity at ss_hot by 0.004% FS
   tran 0.2n 7u
   set outfile = pwm_{$&index}.txt
   wrdata $outfile v(pwm)
