@@ -6,9 +6,8 @@ startup: whole loop after a 1 us supply ramp, bias generator alone after 100 us
 * Two circuits share the deck and each runs with the other's supply held at
 * zero. The bias generator alone is judged against the tail current of the
 * running loop, so a replica loop resting in a wrong state fails even when it
-* has settled. The loop runs twice: once from a plain ramp, and once with
-* replica_gate and bias_cmp held at vss until 1 us, the replica's triode
-* state, which it must leave.
+* has settled. The startup_forced bench starts the same loop from the
+* replica loop's triode state.
 *
 * The current judged is that of the replica's tail XMTA in cleduty_bias, whose
 * gate the comparator's tail halves follow. The comparator's own devices are
@@ -21,7 +20,6 @@ startup: whole loop after a 1 us supply ramp, bias generator alone after 100 us
 
 .param loop_on = 1
 .param bias_on = 0
-.param force_on = 0
 
 * ==============================================================================
 * Whole loop, 1 us ramp
@@ -31,12 +29,6 @@ XDUT inp inn vcm vrefp vrefn iref test_en pwm vdd 0 cleduty
 XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
 XIN inp inn 0 bench_input_dc vin=0
 VDD vdd 0 pwl(0 0 1u {vdd*loop_on})
-
-* Bench-only clamps hold the replica loop's nodes at vss through the ramp and
-* let go at 1 us. A nodeset would not hold them, because gmin stepping drops it.
-VFORCE force 0 pwl(0 {1.8*force_on} 1u {1.8*force_on} 1.01u 0)
-XCLAMPG xdut.xloop.xbias.replica_gate force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
-XCLAMPB xdut.xloop.bias_cmp force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
 * ==============================================================================
 * Bias generator alone, 100 us ramp
@@ -76,15 +68,6 @@ tran 0.2n 13u
 let i_cmp_tail = -@m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
 wrdata startup_loop.txt i_cmp_tail v(pwm)
 
-* the same start from the replica's triode state
-alterparam force_on = 1
-reset
-save v(pwm) @m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.2n 13u
-let i_cmp_tail = -@m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_forced.txt i_cmp_tail v(pwm)
-
-alterparam force_on = 0
 alterparam loop_on = 0
 alterparam bias_on = 1
 reset

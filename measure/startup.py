@@ -26,8 +26,6 @@ def arguments(argv):
                          help="end of the bias generator's supply ramp, us")
     options.add_argument("--current", action="append", required=True,
                          help="bias current column, present in both records")
-    options.add_argument("--forced", help="whole-loop record started with the replica loop "
-                                          "held in its triode state")
     options.add_argument("--pwm", default="v(pwm)", help="pwm column of the loop record")
     options.add_argument("--final-us", type=positive, default=1.5,
                          help="closing stretch of each record that gives the final values, us")
@@ -111,33 +109,6 @@ def main(argv):
 
     figures.insert(0, ("settle_us", latest * 1e6))
 
-    # Forced start: the same loop released from the replica's triode state must
-    # reach the normal loop's period and currents, not merely settle somewhere
-    if settings.forced is not None:
-        forced = read_table(resolve(settings.dir, settings.forced),
-                            [*settings.current, settings.pwm], scale="time")
-        if forced["time"][-1] - stretch <= loop_ramp:
-            raise MeasureError("the forced record ends before its ramp and closing stretch")
-        forced_settle, forced_period = period_settling(forced, settings, loop_ramp, stretch,
-                                                       "forced")
-        if abs(forced_period - final_period) > settings.tolerance * final_period:
-            raise MeasureError(
-                f"the forced record runs at {1e-6 / forced_period:.4g} MHz against "
-                f"{1e-6 / final_period:.4g} MHz in the normal start")
-        for name in settings.current:
-            reference = closing_mean(time, loop[name], stretch)
-            try:
-                settled = settle_time(forced["time"], forced[name], reference,
-                                      settings.tolerance, loop_ramp)
-            except MeasureError as error:
-                raise MeasureError(
-                    f"{name} of the forced record never comes within {settings.tolerance:g} "
-                    f"of its value in the normal start ({error})") from None
-            if settled > forced["time"][-1] - stretch:
-                raise MeasureError(
-                    f"{name} of the forced record settles only inside its closing stretch")
-            forced_settle = max(forced_settle, settled - loop_ramp)
-        figures.append(("forced_settle_us", forced_settle * 1e6))
     return figures
 
 
