@@ -32,8 +32,8 @@ SIZES = {
     "XM2F":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM2G":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM2H":  ("pfet_lvt",    4.0,   0.35,  1,       1),
-    "XM0P":  ("pfet_lvt",    12.0,  0.5,   40,      1),
-    "XM0N":  ("pfet_lvt",    12.0,  0.5,   40,      1),
+    "XM0P":  ("pfet_lvt",    24.0,  0.5,   20,      1),
+    "XM0N":  ("pfet_lvt",    24.0,  0.5,   20,      1),
     "XM3":   ("nfet_lvt",    3.5,   0.15,  1,       1),
     "XM4":   ("nfet_lvt",    3.5,   0.15,  1,       1),
     "XM5":   ("nfet_lvt",    3.5,   0.15,  1,       7),
@@ -771,7 +771,10 @@ def draw():
 
     shifts = {"pair_2": shift_2, "latch": shift_latch}
     widest = max(width + 2 * abs(shifts.get(name, 0.0)) for name, (_, width) in rows.items())
-    half = widest / 2 + STUB_OFFSET + 1.0
+    # Tap rails span every trunk, because a supply trunk lands on them
+    # through a via stack. The rows alone can be narrower than the trunks.
+    reach = max(abs(x) for x in TRUNK.values()) + TRUNK_WIDTH / 2 + 0.6
+    half = max(widest / 2 + STUB_OFFSET + 1.0, reach)
 
     buses, rails, wells = [], [], []
     y = 0.0
@@ -788,9 +791,12 @@ def draw():
         stubs = to_rail(stubs, net, y_rail)
         return draw_channel(stubs, y, channel_order(stubs, ROWS[name][2]), buses) + ROW_GAP
 
-    # tail in its own well
+    # Tail rows in their own well, each between two taps, because a 24 um
+    # finger reaches past the 15 um latch-up distance from a tap on one side.
     y = tap_row("tail_1", y)
     y = tap_row("tail_2", y)
+    rails.append((draw_tap(-half, half, y, True), "vdd"))
+    y += TAP_HEIGHT + WELL + 0.5
     wells.append((-WELL - 0.5, y))
     y += WELL_GAP
 
