@@ -629,8 +629,9 @@ the comparator's latch loads gave about 24 mV and the replica's latch loads
 about 17 mV, while the pair, the tails, RDEG and the error amplifier were
 negligible. The L = 0.15 um loads that the delay needs are only 0.5 um2 each.
 
-The sizings below were tried. Every figure in this note is from the
-schematic.
+The sizings below were tried. The width figures are from the schematic and
+the delays from the schematic with 20 fF wiring estimates. The first design's
+figure is the frequency sigma of its extracted loop (commit d60d9dd).
 
 =============================================  ===========  ==================
 change                                         width sigma  delay
@@ -639,7 +640,7 @@ loads of four times the area at L = 0.3 um     2.6%         5.6 ns at ss_hot
 replica loads at L = 0.45 um                   3.4%
 two diode units, cross devices doubled         no gain      3.7 ns
 replica four times larger                      3.5%
-first design (NMOS pair, PMOS loads)           1.96%        row missed
+first design (NMOS pair, PMOS loads)           1.96%        5.02 ns at ss_hot
 =============================================  ===========  ==================
 
 Only the first design's polarity held the matching row, and it could not
@@ -703,7 +704,8 @@ The start-up bench's forced case holds replica_gate and bias_cmp at vss until
 1 us. With a 1 uA pull-up the error amplifier took tens of microseconds to
 charge about 14 pF of tail gates and capacitors, and the loop still ran at
 2 mA of tail current at 13 us. A 10 uA pull-up settles the forced case in
-2.4 to 3.1 us over the corners (start-up bench on the schematic). The larger
+2.4 to 3.1 us over the corners (start-up bench on the schematic with 20 fF
+wiring estimates). The larger
 current lifted drain_a and lowered the trip by about 6%, so XNG is three
 times wider, which keeps the trip within 3% and the replica loop at 60 to
 74 degrees.
@@ -739,3 +741,41 @@ y          16.6 fF
 source_p   62.6 fF
 source_n   64.8 fF
 =========  ===========
+
+9.13 Start-up bench over the time-out
+-------------------------------------
+
+The first whole run put the forced start in the startup deck as a third
+record, at 0.1 ns steps. With the extracted core each record of 13 us took
+about 19 minutes on a loaded machine, and signoff stopped the deck at its
+30-minute limit at every corner. The forced start is now its own deck,
+``benches/startup_forced.sp``, judged against the bias generator alone after
+a slow ramp, and both loop records take 0.2 ns steps, as the limit_cycle
+bench does. Each deck then took about 5.5 minutes a corner.
+
+9.14 Extracted tail fingers
+---------------------------
+
+Extraction keeps every drawn finger as its own device. With the tails in 40
+fingers of 12 um a half, the extracted comparator held 141 devices, and a
+limit_cycle record took twice as long as on the schematic (118 s against
+55 s at tt). The tails are now 20 fingers of 24 um a half, with an n-well
+tap row between their two rows for the latch-up rule, which leaves 101
+devices. The extracted delay at ss_hot went from 2.76 to 2.74 ns on the same
+bench.
+
+9.15 Linearity records at 0.2 ns steps
+--------------------------------------
+
+The linearity deck took 60 CPU minutes at 0.1 ns steps. At 0.2 ns the
+nonlinearity at ss_hot moved from 0.0272 to 0.0311 % FS and the transfer
+error from 0.323 to 0.334 % FS (schematic with 20 fF wiring estimates), both
+far inside their limits, so the deck now takes 0.2 ns steps.
+
+9.16 Model fault after the integrator change
+--------------------------------------------
+
+The planted model fault is a patch on the DAC resistors' length. When Rdac
+went from 15.9 to 8 kohm the patch no longer applied, and the first whole run
+reported the fault as an error. The patch now shortens the 23.7 um resistors
+to 2.37 um, and a patched copy gave model frequencies of 15.0 to 27.9 MHz.
