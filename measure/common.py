@@ -27,6 +27,16 @@ def parser(prog, description):
     return result
 
 
+def read_text(path):
+    path = Path(path)
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: cannot be read ({error})") from None
+
+
 def positive(text):
     value = float(text)
     if not value > 0:

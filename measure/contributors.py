@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.common import count, parser, resolve, run
+from measure.common import count, parser, read_text, resolve, run
 
 PROG = "measure.contributors"
 
@@ -37,12 +37,7 @@ def arguments(argv):
 
 def read_raw(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     # Header
     lines = text.splitlines()
@@ -135,12 +130,7 @@ def label(name):
 
 def netlist_lines(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
     joined = []
     for line in text.lower().splitlines():
         line = re.sub(r"\{[^}]*\}", "{}", line.split(";")[0].split(" $ ")[0]).strip()

@@ -4,10 +4,9 @@
 
 import re
 import sys
-from pathlib import Path
 
 from measure import MeasureError
-from measure.common import parser, resolve, run
+from measure.common import parser, read_text, resolve, run
 
 PROG = "measure.flow"
 
@@ -29,16 +28,6 @@ def arguments(argv):
     options.add_argument("--corner", action="append", required=True,
                          help="a corner that the timing report must hold, max and min")
     return options.parse_args(argv)
-
-
-def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
 
 
 # ==============================================================================

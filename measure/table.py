@@ -7,18 +7,14 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
+from measure.common import read_text
 
 SCALES = ("time", "frequency")
 
 
 def read_table(path, columns=None, scale=None):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot be read ({error})") from None
+    text = read_text(path)
 
     # Header
     lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1)]
