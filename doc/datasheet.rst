@@ -94,7 +94,7 @@ and C high).
 
 The table below gives every row of the specification and the project's own
 rows, as ``signoff run`` measured them in the run of ``bash .ci/run`` on a
-clean clone of commit 8a115c8 (2026-12-21, 02:50 to 03:05 UTC). The
+clean clone of commit 39a079a (2026-12-21, 07:17 to 07:57 UTC). The
 comparator is simulated as its extracted layout (capacitance only) in every
 loop bench, every other block as its schematic, all in ngspice at the corners
 named. Where a row spans corners, the figure gives its least and greatest
@@ -102,6 +102,13 @@ values and the corners where they occur. The table is written by
 ``doc/results.py`` from that run's reports.
 
 .. include:: results_table.rst
+
+Two rows are not signed off. frequency_mismatch misses with 4 of its 60
+samples outside 3.5 to 7 MHz (3.45 MHz at ss_hot and 7.19 MHz at ff_cold at
+the extremes), because the mismatch of the short latch loads that the delay
+needs spreads f0 by 4.6% (sigma) at tt. The comparator_delay row of the
+comparator alone is met by its figure, but signoff holds it open because the
+bias generator and DAC of its bench are not drawn.
 
 5 Typical characteristics
 =========================
@@ -251,26 +258,26 @@ run named in section 4.
 ==========================================  ============  =======================
 parameter                                   value at tt   block run
 ==========================================  ============  =======================
-Rin with its series test gate (r_in)        15.93 kohm    switch and resistor .op
-Rdac (r_dac)                                15.87 kohm    DAC .op
-DAC switch node on vrefp, vrefn             1.146, 0.652  DAC .op under load
+Rin with its series test gate (r_in)        8.14 kohm     switch and resistor .op
+Rdac (r_dac)                                8.08 kohm     DAC .op
+DAC switch node on vrefp, vrefn             1.142, 0.654  DAC .op under load
                                             V
-integrating capacitor (c_int)               5.02 pF       MIM .ac at 1 MHz
-other virtual-ground capacitance (c_vg)     0.63 pF       held integrator .ac
-OTA DC gain (a0)                            78.3 dB       held integrator .ac
-OTA gain-bandwidth with its loads (gbw)     76.2 MHz      held integrator .ac
-output common mode (vocm)                   1.000 V       held integrator .op
-comparator trip points (trip_hi, trip_lo)   +265.8,       slow ramps, vocm common
-                                            -265.6 mV     mode
-delay to the DAC switch nodes, rise, fall   3.30, 3.29    ramps at the loop's
-                                            ns            slope (5.9 mV/ns)
+integrating capacitor (c_int)               9.38 pF       MIM .ac at 1 MHz
+other virtual-ground capacitance (c_vg)     0.62 pF       held integrator .ac
+OTA DC gain (a0)                            103.0 dB      held integrator .ac
+OTA gain-bandwidth with its loads (gbw)     69.5 MHz      held integrator .ac
+output common mode (vocm)                   0.576 V       held integrator .op
+comparator trip points (trip_hi, trip_lo)   +277.9,       slow ramps, vocm common
+                                            -277.8 mV     mode
+delay to the DAC switch nodes, rise, fall   1.79, 1.81    ramps at the loop's
+                                            ns            slope (6.1 mV/ns)
 ==========================================  ============  =======================
 
-The model's own zero-input frequency is 3.85 (ss_cold) to 6.37 MHz (ff_cold),
-4.94 MHz at tt, and it agrees with the transistor loop within 0.90% at every
-corner. On a 100 kHz tone at -6 dBFS it gives 80.1 dB of SNDR over 500 kHz at
+The model's own zero-input frequency is 3.79 (ss_hot) to 6.66 MHz (ff_cold),
+5.02 MHz at tt, and it agrees with the transistor loop within 1.61% at every
+corner. On a 100 kHz tone at -6 dBFS it gives 81.2 dB of SNDR over 500 kHz at
 tt, taken from the exact edge times of 100 us of record with a
-Blackman-Harris window. The SNDR is limited by the model's third harmonic.
+Blackman-Harris window.
 
 9 Controller implementation
 ===========================

@@ -39,7 +39,7 @@ A finding marked pending has no covering run yet, and its item stands in
        at least 50 mV is read at ss_cold and ss_hot.
      - ``ota_loop`` (margin_mv) and ``comparator_margin`` in
        ``signoff/margins.toml`` (pair and tail halves while the input
-       approaches a trip). Met, with 62 mV at ss_hot and 74 mV at ss_cold on
+       approaches a trip). Met, with 72 mV at ss_hot and 81 mV at ss_cold on
        the schematic.
    * - DR3
      - The low resistor corner, tc2 and the MIM edge widen the RC spread to
@@ -173,8 +173,10 @@ pending stands in ``signoff/pending``.
        attempts on the first polarity are in design notes 4.7, and the
        turned-over comparator is in design notes 9.3.
      - ``comparator`` in ``signoff/cleduty.toml`` and
-       ``signoff/comparator.toml``. Met, comparator_delay 2.67 ns at ss_hot
-       extracted.
+       ``signoff/comparator.toml``. Met in ``signoff/cleduty.toml``, 2.74 ns
+       at ss_hot extracted; ``signoff/comparator.toml`` holds the row open
+       because the bench's bias generator and DAC are not drawn (its row in
+       ``signoff/pending``).
    * - F3
      - The pair's margin while the input approaches a trip was 44 mV at
        ss_hot.
@@ -183,8 +185,8 @@ pending stands in ``signoff/pending``.
        theirs (design notes 4.10). Wide lvt tails and a 0.575 V common mode
        in the turned-over comparator give both their margin (design notes
        9.3).
-     - ``comparator_margin`` in ``signoff/margins.toml``. Met, 62 mV at
-       ss_hot and 74 mV at ss_cold on the schematic.
+     - ``comparator_margin`` in ``signoff/margins.toml``. Met, 72 mV at
+       ss_hot and 81 mV at ss_cold on the schematic.
    * - F4
      - The DAC switch node jumps beyond its references at every edge, and the
        charge reaches the virtual grounds at a rate that follows f.

@@ -76,7 +76,10 @@ def figures_of(runs, config):
         if not path.exists():
             fail(f"{path} is missing; run 'signoff run signoff/{config}.toml' first")
     items = json.loads(report.read_text())["checks"]["spec"]["items"]
-    status = {item["name"]: item["status"] for item in items}
+    # A row that the command itself holds open is named as such, not as missed
+    status = {item["name"]: ("held open by signoff"
+                             if item.get("pending", "").startswith("tool:") else item["status"])
+              for item in items}
     figures = {}
     with values.open() as handle:
         for record in csv.DictReader(handle):

@@ -13,11 +13,14 @@ full scale of plus or minus 0.5 V at 0.9 V common mode.
 
 The loop is first order. The input drives an active-RC integrator through Rin,
 a 1-bit resistive DAC returns plus or minus the full scale through Rdac, and a
-hysteresis comparator closes the loop. A bias generator holds the comparator's
-trip point through a replica loop and sets the integrator's output common mode
-at 1.0 V, the replica's own. A test switch ties the integrator input to vcm for
-production test. The comparator core is drawn by a klayout.db script and every
-loop bench simulates its extracted netlist.
+hysteresis comparator closes the loop. The comparator is a degenerated
+pfet_01v8_lvt pair between PMOS tail halves, into an NMOS latch load. A bias
+generator holds its trip point through a replica loop, and a reference string
+from vrefp through vrefn to vss sets the integrator's output common mode at
+0.575 V, where the comparator's pair and tails keep their headroom. A test
+switch ties the integrator input to vcm for production test. The comparator
+core is drawn by a klayout.db script and every loop bench simulates its
+extracted netlist.
 
     inp ─ sw ─┬─ Rin ─┬─────────┬── C ──┐
               │       │  ┌─────┐│       │
@@ -31,7 +34,7 @@ loop bench simulates its extracted netlist.
 
 The table below holds the specification's rows and the project's own as the
 benches measured them in the run of `bash .ci/run` on a clean clone of commit
-8a115c8 (2026-12-21, 02:50 to 03:05 UTC, 13.9 minutes on 8 cores). The
+39a079a (2026-12-21, 07:17 to 07:57 UTC, 40 minutes on 8 cores). The
 comparator is its extracted layout (C only) and every other block its
 schematic, simulated in ngspice at the corners named. The table is written by
 `doc/results.py` from that run's reports, and the datasheet
@@ -39,59 +42,69 @@ schematic, simulated in ngspice at the corners named. The table is written by
 
 | row | limit | figure | corners of the extremes | simulated on | status |
 |---|---|---|---|---|---|
-| limit_cycle_frequency (cleduty) | 3.5 to 7 MHz | 3.853 to 6.363 MHz (4.924 at tt) | ss_hot; ff_cold | transistors, comparator extracted | met |
-| duty_nonlinearity (cleduty) | at most 0.5 % FS | 0.006802 to 0.06006 % FS (0.008469 at tt) | ff_cold; ss_cold | transistors, comparator extracted | met |
-| input_noise (cleduty) | at most 45 uVrms | 22.6 to 35.5 uVrms (28.49 at tt) | ff_cold; ss_hot | .noise estimate, schematic, comparator extracted | met |
-| input_offset (cleduty) | at most 12 mV (3sigma) | -6.119 to 4.547 mV | tt, 3sigma of 30 samples | transistors, comparator extracted, 30 samples | met |
-| power (cleduty) | at most 3.6 mW | 2.736 mW | tt | transistors, comparator extracted | met |
-| transfer_typical (cleduty) | at most 1 % FS rms | 0.1591 % FS rms | tt | transistors, comparator extracted | met |
-| transfer_corners (cleduty) | at most 2 % FS | 0.05252 to 0.1681 % FS (0.0811 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
-| startup (cleduty) | at most 10 us | 1.333 to 4.792 us (1.798 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
-| comparator_delay (cleduty) | at most 3 ns | 2.528 to 5.024 ns (3.713 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | missed |
-| ota_phase_margin (cleduty) | at least 55 deg | 74.15 to 102 deg (80.38 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
-| cmfb_phase_margin (cleduty) | at least 55 deg | 59.91 to 76.81 deg (65.66 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
-| model_agreement (cleduty) | at most 5 % | 0.2958 to 0.8981 % (0.3027 at tt) | ff_cold; ss_cold | model against transistors, comparator extracted | met |
-| sndr (cleduty) | at least 60 dB | 80.14 dB | tt | model, parameters from block runs | printed |
+| limit_cycle_frequency (cleduty) | 3.5 to 7 MHz | 3.745 to 6.568 MHz (4.957 at tt) | ss_hot; ff_cold | transistors, comparator extracted | met |
+| duty_nonlinearity (cleduty) | at most 0.5 % FS | 0.01266 to 0.1133 % FS (0.01839 at tt) | ff_cold; ss_cold | transistors, comparator extracted | met |
+| input_noise (cleduty) | at most 45 uVrms | 21.8 to 36.74 uVrms (28.16 at tt) | ff_cold; ss_hot | .noise estimate, schematic, comparator extracted | met |
+| input_offset (cleduty) | at most 12 mV (3sigma) | -7.957 to 5.982 mV | tt, 3sigma of 30 samples | transistors, comparator extracted, 30 samples | met |
+| power (cleduty) | at most 3.6 mW | 3.11 mW | tt | transistors, comparator extracted | met |
+| transfer_typical (cleduty) | at most 1 % FS rms | 0.2661 % FS rms | tt | transistors, comparator extracted | met |
+| transfer_corners (cleduty) | at most 2 % FS | 0.0521 to 0.3416 % FS (0.1623 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
+| startup (cleduty) | at most 10 us | 0.7799 to 1.396 us (1.105 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
+| comparator_delay (cleduty) | at most 3 ns | 1.006 to 2.736 ns (1.675 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | met |
+| ota_phase_margin (cleduty) | at least 55 deg | 64.74 to 96.25 deg (70.93 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
+| cmfb_phase_margin (cleduty) | at least 55 deg | 60.48 to 69.88 deg (62.2 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
+| model_agreement (cleduty) | at most 5 % | 0.685 to 1.612 % (1.24 at tt) | ss_cold; ff_cold | model against transistors, comparator extracted | met |
+| sndr (cleduty) | at least 60 dB | 81.16 dB | tt | model, parameters from block runs | printed |
 | testmode (cleduty) | at most 2 counts | 0 counts | all 4 | transistors, comparator extracted, controller RTL | met |
 | controller_bench (cleduty) | at most 0 | 0 | tt | controller RTL in Icarus | met |
 | controller_reset (cleduty) | at most 0 | 0 | tt | controller RTL in Icarus | met |
 | flow_setup_slack (cleduty) | at least 0 ns | 4.391 ns | tt | controller routed by OpenROAD, sky130hd | met |
 | flow_hold_slack (cleduty) | at least 0 ns | 0.1099 ns | tt | controller routed by OpenROAD, sky130hd | met |
 | flow_violations (cleduty) | at most 0 | 0 | tt | controller routed by OpenROAD, sky130hd | met |
-| replica_phase_margin (cleduty) | at least 55 deg | 78.15 to 96.35 deg (86.02 at tt) | ss_cold; ss_hot | bias schematic, comparator extracted as its load | met |
-| frequency_mismatch (cleduty) | 3.5 to 7 MHz | 3.739 to 6.648 MHz | ss_hot sample 13; ff_cold sample 7 | transistors, comparator extracted, 30 samples a corner | met |
-| model_frequency (cleduty) | 3.33 to 7.35 MHz | 3.853 to 6.374 MHz (4.939 at tt) | ss_cold; ff_cold | model, parameters from block runs | met |
-| testmode_duty (cleduty) | at most 1 % | 0.000208 to 0.04959 % (0.01648 at tt) | ss_hot; ss_cold | transistors, comparator extracted, controller RTL | met |
-| testmode_period_count (cleduty) | 8 to 18 counts | 9 to 16 counts (13 at tt) | ss_hot; ff_cold | transistors, comparator extracted, controller RTL | met |
-| testmode_high_count (cleduty) | at least 0 counts | 16.4 to 20 counts (17.92 at tt) | ss_cold; ff_cold | transistors, comparator extracted, controller RTL | met |
-| comparator_delay (comparator) | at most 3 ns | 2.512 to 5.025 ns (3.691 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | missed |
-| comparator_margin (margins) | at least 50 mV | -22.16 to 0.566 mV | ss_hot; ss_cold | comparator schematic | missed |
+| replica_phase_margin (cleduty) | at least 55 deg | 60.27 to 74.43 deg (70.96 at tt) | ss_cold; ff_cold | bias schematic, comparator extracted as its load | met |
+| frequency_mismatch (cleduty) | 3.5 to 7 MHz | 3.446 to 7.191 MHz | ss_hot sample 15; ff_cold sample 28 | transistors, comparator extracted, 30 samples a corner | missed |
+| input_noise_range (cleduty) | at most 45 uVrms | 23.92 to 41.7 uVrms (31.59 at tt) | ff_cold; ss_hot | .noise estimate, schematic, comparator extracted | met |
+| startup_forced (cleduty) | at most 10 us | 2.412 to 3.064 us (2.63 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
+| model_frequency (cleduty) | 3.33 to 7.35 MHz | 3.787 to 6.662 MHz (5.019 at tt) | ss_hot; ff_cold | model, parameters from block runs | met |
+| testmode_duty (cleduty) | at most 1 % | 0.02375 to 0.06233 % (0.04415 at tt) | ff_cold; ss_hot | transistors, comparator extracted, controller RTL | met |
+| testmode_period_count (cleduty) | 8 to 18 counts | 10 to 17 counts (13 at tt) | ss_hot; ff_cold | transistors, comparator extracted, controller RTL | met |
+| testmode_high_count (cleduty) | at least 0 counts | 14.92 to 19.76 counts (14.92 at tt) | tt; ff_cold | transistors, comparator extracted, controller RTL | met |
+| comparator_delay (comparator) | at most 3 ns | 1.106 to 2.736 ns (1.764 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | held open by signoff |
+| comparator_margin (margins) | at least 50 mV | 71.94 to 80.86 mV | ss_hot; ss_cold | comparator schematic | met |
 
-The comparator trips at 247 to 285 mV (264 mV at tt) and draws 317 uA at tt,
-and the bias generator with its replica 400 uA. A trip puts 2.8 to 5.9 mV of
-kickback on the integrator outputs through their 500 ohm sources. At ss_hot
-the latch takes 4.09 ns of the 5.02 ns delay, the current-comparing stage
-0.53 ns and the buffers 0.40 ns. The delay row has had three recorded
-attempts (design notes 4.7), and the comparator_margin row is analysed in
-design notes 4.10. Both stand in `signoff/pending`.
+The comparator trips at 269 to 289 mV (278 mV at tt) and draws 586 uA at tt,
+and the bias generator with its replica 417 uA. At ss_hot the latch takes
+1.94 ns of the 2.74 ns delay, the current-comparing stage 0.44 ns and the
+buffers 0.35 ns. A trip puts 6.0 to 11.6 mV of kickback on the integrator
+outputs through their 500 ohm sources. The pair keeps 72 mV over Vdsat at
+ss_hot and the tail halves 81 mV at ss_cold while the input approaches a trip.
+
+Two rows are not signed off. frequency_mismatch misses with 4 of its 60
+samples outside 3.5 to 7 MHz, because the mismatch of the short latch loads
+that the delay row needs spreads f0 by 4.6% (sigma) against the 1.9% budget
+(design notes 9.5). comparator_delay in `signoff/comparator.toml` is met by
+its figure, 2.74 ns at ss_hot, but signoff holds the row open because the
+bench's bias generator and DAC have no layout. Both stand in
+`signoff/pending`, as does the crossings run of the turned-over design, which
+had not finished at this run.
 
 The Verilog-A model takes every parameter from block runs at its corner (at
-tt: Rin 15.93 kohm, Rdac 15.87 kohm, C 5.02 pF, OTA 78.3 dB and 76.2 MHz, trips
-at plus and minus 265.7 mV, delays of 3.30 and 3.29 ns). Its frequency agrees
-with the transistor loop within 0.90% at -0.3, 0 and 0.3 V at every corner,
-and on a 100 kHz tone at -6 dBFS it gives 80.1 dB of SNDR over 500 kHz, which
+tt: Rin 8.14 kohm, Rdac 8.08 kohm, C 9.38 pF, OTA 103 dB and 69.5 MHz, trips
+at plus and minus 277.9 mV, delays of 1.79 and 1.81 ns). Its frequency agrees
+with the transistor loop within 1.61% at -0.3, 0 and 0.3 V at every corner,
+and on a 100 kHz tone at -6 dBFS it gives 81.2 dB of SNDR over 500 kHz, which
 the stretch row only prints.
 
 In the testmode bench the controller runs in Icarus inside ngspice with a
 256-cycle window, while the source stays at +0.3 V and the test switch shorts
 the input. Its registers equal the counts of the sampled pwm edges at every
-corner, period_count reads 9 to 16 and the duty lies within 0.05% of 50%.
-The controller's bench ran 244 checks and its reset test 29280 output checks,
-all passing. The OpenROAD flow routed the controller (206 cells after
-synthesis) at 100 MHz with 4.39 ns of setup slack and 0.110 ns of hold slack
-over the slow and fast corners with a 5% derate, and no routing or antenna
-violation. The kit has no Liberty at 1.62 V and 125 C or at 1.98 V, so the flow
-times the nearest, ss_100C_1v60 and ff_n40C_1v95.
+corner, period_count reads 10 to 17 and the duty lies within 0.07% of 50%.
+The controller's bench and its reset test pass with no failure and no unknown
+output. The OpenROAD flow routed the controller at 100 MHz with 4.39 ns of
+setup slack and 0.110 ns of hold slack over the slow and fast corners with a
+5% derate, and no routing or antenna violation. The kit has no Liberty at
+1.62 V and 125 C or at 1.98 V, so the flow times the nearest, ss_100C_1v60
+and ff_n40C_1v95.
 
 The four planted faults are caught in the same run: the OTA's Miller
 capacitors on the wrong node (ota_phase_margin), Rdac drawn a tenth of its
@@ -100,9 +113,15 @@ length (model_frequency), high_count taken before the synchroniser
 comparator's layout (LVS).
 
 Noise is an estimate from .noise, because ngspice has no periodic noise
-analysis. The measurement folds the comparator's noise and the integrator's
-noise above the limit-cycle frequency at twice 3.5 MHz, the lowest frequency
-the specification allows, and shapes it by the integrator's inverse gain.
+analysis. The comparator is driven differentially, and its trip-level noise,
+with the integrator's above the limit-cycle frequency, is folded at twice
+3.5 MHz for input_noise and at twice 2.24 MHz (the lowest frequency at plus or
+minus 0.3 V) for input_noise_range, then shaped by the integrator's inverse
+gain. At ss_hot the integrator gives 24.3 uV and the comparator 27.5 and
+33.9 uV. The bench prints the comparator's largest contributors: at ss_hot the
+latch's holding-side diode gives 56% of the trip-level noise power, one side
+of the input pair 14%, the cross devices on the other side 12%, a tail half
+4% and the tail-gate filter resistor 3%.
 
 The drawn comparator passes the kit's DRC in KLayout and in Magic and matches
 its schematic in netgen (`signoff/comparator.toml`, same run). Its layout is
@@ -111,19 +130,21 @@ drawn from that GDS by `doc/layout_plot.py`. The other curves in `doc/` are
 drawn by `doc/plots.py` from the tt records of the same run.
 
 Every row and item that is not met stands in `signoff/pending`, which CI
-prints. The crossings of the specification's ranges were run once outside CI
+prints. The crossings of the specification's ranges are run outside CI
 (`make crossings`), and `doc/crossings.rst` records every figure and failure.
 
 ## 2 Sign-off
 
 The project needs the machine's `signoff` command, which judges every row at
 every corner of each configuration in `signoff/`. Its last line is the
-verdict, and only SIGNOFF PASS is signed off. The project stands at SIGNOFF
-OPEN: what fails is all on the pending list.
+verdict, and only SIGNOFF PASS is signed off. In the run of section 1
+`signoff/cleduty.toml` and `signoff/comparator.toml` end SIGNOFF OPEN, with
+what fails all on the pending list, and `signoff/margins.toml` ends SIGNOFF
+PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
-| `signoff/cleduty.toml` | models | every locked row, the project rows replica_phase_margin, frequency_mismatch, model_frequency and the three testmode rows, and the OTA, model and logic faults |
+| `signoff/cleduty.toml` | models | every locked row, the project rows replica_phase_margin, frequency_mismatch, input_noise_range, startup_forced, model_frequency and the three testmode rows, and the OTA, model and logic faults |
 | `signoff/comparator.toml` | analog | the drawn comparator's DRC, LVS, extraction and delay, and the layout fault |
 | `signoff/margins.toml` | models | the comparator's saturation margins on its schematic, whose device probes the extracted netlist does not keep |
 
@@ -182,43 +203,41 @@ prints the table of section 1 with `--markdown`.
 ## 5 Simulation time
 
 The plan keeps the whole of `.ci/run` under 20 minutes of wall time on 8
-cores. The table below gives each bench's CPU time in the run of
-`bash .ci/run` on a clean clone of commit 8a115c8 (2026-12-21, 02:50 to 03:05
-UTC, 13.9 minutes on 8 cores).
+cores, and the specification aims CI at 30 minutes. The run of section 1 took
+40 minutes, so the plan's figure is missed and stands in `signoff/pending`.
+The table below gives each bench's CPU time in that run.
 
 | bench | configuration | runs | simulated time per run | CPU minutes |
 |---|---|---|---|---|
-| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 36.9 |
-| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 15.9 |
-| linearity | cleduty | 4 corners, 5 inputs | 7 us | 11.9 |
-| testmode | cleduty | 4 corners | 9.45 us of loop with the controller | 8.2 |
-| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 7 us of loop and of model at each input | 7.8 |
-| comparator | comparator | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 2.7 |
-| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 2.2 |
-| tone | cleduty | tt | 20 us | 2.0 |
-| comparator | cleduty | 4 corners | as above | 1.5 |
-| noise | cleduty | 4 corners | .noise and a 4 us ramp | 0.6 |
-| model_tone | cleduty | tt | block runs and 102 us of model | 0.5 |
-| model_zero | cleduty | 4 corners | block runs and the model | 0.5 |
-| ota_loop | cleduty | 4 corners | .ac | 0.1 |
-| replica_loop | cleduty | 4 corners | .ac | 0.1 |
+| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 119.0 |
+| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 29.8 |
+| startup_forced | cleduty | 4 corners | 13 us of loop from the forced state, 110 us of bias | 29.5 |
+| linearity | cleduty | 4 corners, 5 inputs | 7 us | 23.3 |
+| testmode | cleduty | 4 corners | 9.45 us of loop with the controller | 20.3 |
+| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 7 us of loop and of model at each input | 15.0 |
+| tone | cleduty | tt | 20 us | 6.6 |
+| comparator | cleduty | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 5.8 |
+| comparator | comparator | 4 corners | as above | 4.3 |
+| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 4.1 |
+| noise | cleduty | 4 corners | .noise, a contributor run and a 4 us ramp | 2.0 |
+| model_zero | cleduty | 4 corners | block runs and the model | 1.4 |
+| model_tone | cleduty | tt | block runs and 102 us of model | 0.8 |
+| replica_loop | cleduty | 4 corners | .ac | 0.3 |
+| ota_loop | cleduty | 4 corners | .ac | 0.2 |
 | controller | cleduty | once | Icarus | 0.1 |
 | comparator_margin | margins | ss_hot, ss_cold | 8 us | 0.1 |
-| total | | | | 90.8 |
+| total | | | | 262.6 |
 
 Each figure is the span of one run from its command file to its log, summed
-over the runs, with one ngspice thread a run. The whole of `.ci/run` took
-13.9 minutes of wall time, of which `signoff run` on `signoff/cleduty.toml`
-took about 12 minutes (672 s of benches and 62 s of fault reruns), and its
-pytest tests half a minute. The same benches took 105 CPU minutes in the
-run on 19cde2c half an hour earlier, so the spans move with the machine's
-other load. The limit_cycle and testmode benches take
-0.2 ns steps, which halved their cost; at tt and ss_hot the step moved the
-zero-input frequency by 0.02% and the offset by 0.03 mV against 0.1 ns steps
-(design notes 8.3). DRC, LVS and extraction of the comparator take under 10
-seconds. The four planted faults rerun only their checks (ota_loop and
-model_zero at every corner, the controller bench, and the comparator's LVS).
-At ss_cold some operating points of the noise bench converge only through
-ngspice's transient fallback. The bench checks the comparator's branch and
-the outputs' distance from vocm before it gives a figure, and both checks pass
-there.
+over the runs, with one ngspice thread a run. `signoff run` on
+`signoff/cleduty.toml` took 36 minutes of it and its pytest tests one minute.
+A whole-loop record of the turned-over design costs several times the first
+design's. Its extracted comparator holds 101 devices, and a limit_cycle record
+took 118 s on an earlier drawing of 141 devices against 55 s on the schematic
+(design notes 9.14). The 94
+limit_cycle records, most of them the mismatch samples, are nearly half of the
+total. The limit_cycle, testmode, startup and linearity benches take 0.2 ns
+steps (design notes 8.3 and 9.15). DRC, LVS and extraction of the comparator
+take under 10 seconds. The four planted faults rerun only their checks
+(ota_loop and model_zero at every corner, the controller bench, and the
+comparator's LVS), in under a minute.
