@@ -779,3 +779,15 @@ The planted model fault is a patch on the DAC resistors' length. When Rdac
 went from 15.9 to 8 kohm the patch no longer applied, and the first whole run
 reported the fault as an error. The patch now shortens the 23.7 um resistors
 to 2.37 um, and a patched copy gave model frequencies of 15.0 to 27.9 MHz.
+
+9.17 OTA margins at the hot crossings
+-------------------------------------
+
+The crossings run on commit 39a079a gave the OTA 53.5 degrees of differential
+margin and 54.0 degrees of CMFB margin at ff_hot_low (ff, 1.62 V, 125 C, low
+R and C), and 52.7 degrees of CMFB margin at ss_low_rc, against 55. Hot
+devices lower the second stage's gm while low poly lowers the Miller zero
+resistor, as in the first OTA (crossings document, section 7.2), and the
+CMFB's lag zero rises with low R and C. No run has separated the two causes.
+The locked corners do not hold that pairing. No fix has been tried yet, and
+the item stands in ``signoff/pending``.

@@ -335,8 +335,10 @@ run that covers each finding and marks it covered or pending.
      - The turned-over replica loop is started from its triode state (J2) on
        purpose at every corner and must leave it, and the crossings are run
        again.
-     - ``startup`` forced case at every corner (row startup_forced), covered.
-       The crossing part is pending until the crossings are run again.
+     - ``startup_forced`` bench at every corner (row startup_forced), covered.
+       ``make crossings`` on commit 39a079a runs the loop at 6.13 MHz at that
+       crossing, covered; it also found the OTA's margins under 55 deg there
+       (crossing_ota_margins, pending).
    * - J1
      - Counted differentially, the first design gave 42.1 uV at ss_hot at
        zero input and 46.9 uV folded at 2.24 MHz. Recentring C for the
@@ -358,7 +360,7 @@ run that covers each finding and marks it covered or pending.
      - The start-up bench holds replica_gate and bias_cmp at vss through a
        bench-only source released at 1 us, and the loop must settle within
        10 us (design notes 9.10).
-     - ``startup`` forced case at every corner (row startup_forced). Covered.
+     - ``startup_forced`` bench at every corner (row startup_forced). Covered.
    * - J3
      - One window driven at +0.3 V and then at -0.3 V averages the duty. A
        series gate stuck closed with a working shunt reads 0.65 and then

@@ -85,8 +85,10 @@ that the delay row needs spreads f0 by 4.6% (sigma) against the 1.9% budget
 (design notes 9.5). comparator_delay in `signoff/comparator.toml` is met by
 its figure, 2.74 ns at ss_hot, but signoff holds the row open because the
 bench's bias generator and DAC have no layout. Both stand in
-`signoff/pending`, as does the crossings run of the turned-over design, which
-had not finished at this run.
+`signoff/pending`. The crossings of the specification's ranges, run once
+outside CI on the same commit, keep the limit cycle inside 3.5 to 7 MHz and
+the replica loop in its one state, but the OTA's two margins fall to 52.7 to
+54.0 deg where hot devices meet low R and C, and that item is pending too.
 
 The Verilog-A model takes every parameter from block runs at its corner (at
 tt: Rin 8.14 kohm, Rdac 8.08 kohm, C 9.38 pF, OTA 103 dB and 69.5 MHz, trips
@@ -130,8 +132,8 @@ drawn from that GDS by `doc/layout_plot.py`. The other curves in `doc/` are
 drawn by `doc/plots.py` from the tt records of the same run.
 
 Every row and item that is not met stands in `signoff/pending`, which CI
-prints. The crossings of the specification's ranges are run outside CI
-(`make crossings`), and `doc/crossings.rst` records every figure and failure.
+prints. The crossings are run outside CI (`make crossings`), and
+`doc/crossings.rst` records every figure and failure of that run.
 
 ## 2 Sign-off
 
