@@ -603,7 +603,8 @@ vocm then moved from 0.60 to 0.575 V, a unit and a half below vrefn on the
 reference string, which gave the tails 74 mV at ss_cold. The latch loads grew
 from 3.0 to 3.5 um, so that the latch node x sits lower and the pair keeps
 62 mV at ss_hot. The margins are from the comparator_margin bench on the
-schematic. A cross-to-diode ratio of seven instead of nine trips at a higher
+schematic; with the final error amplifier the run on commit 39a079a gives
+72 mV (pair, ss_hot) and 81 mV (tails, ss_cold). A cross-to-diode ratio of seven instead of nine trips at a higher
 current, which bought back the delay. The comparator bench gives 2.38 ns at
 ss_hot on the schematic with 20 fF wiring estimates and 2.67 ns extracted.
 
@@ -791,3 +792,11 @@ resistor, as in the first OTA (crossings document, section 7.2), and the
 CMFB's lag zero rises with low R and C. No run has separated the two causes.
 The locked corners do not hold that pairing. No fix has been tried yet, and
 the item stands in ``signoff/pending``.
+
+9.18 Margin probes on the wrong model name
+------------------------------------------
+
+When the tails became pfet_01v8_lvt, the comparator_margin bench still probed
+them as pfet_01v8. ngspice found no such vectors and its foreach loop kept the
+previous device's values, so the tails printed the pair's margin. The probes
+now name the tails' own model, and the bench was rerun at ss_hot and ss_cold.
