@@ -3,8 +3,8 @@ Cleduty comparator input pair and tail margins on the schematic
 * comparator_margin.sp    Comparator pair and tail saturation margins
 * ------------------------------------------------------------------------------
 
-* the OTA's output common mode, a unit and a half below vrefn
-.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
+* the OTA's output common mode, a unit below vrefn
+.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current
@@ -26,7 +26,7 @@ IIREF    0 iref 10u
 RIREF    iref 0 10meg
 CIREF    iref 0 1p
 
-XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd_bias 0 cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm replica_gate replica_gate vdd_bias 0 cleduty_bias
 
 * ==============================================================================
 * Input drive
@@ -67,7 +67,7 @@ CWCMP  bias_cmp 0 20f
 .param guess_source_p = {vdd-0.35}  guess_source_n = {vdd-0.35}
 .nodeset v(xdut.x)=0.72 v(xdut.y)=0.35 v(xdut.rail_p)=0 v(xdut.rail_n)={vdd}
 + v(xdut.drive_p)={vdd} v(xdut.drive_n)=0 v(out)=0 v(outb)={vdd}
-+ v(xbias.replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
++ v(replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
 + v(xbias.drain_b)={guess_drain_b} v(xbias.source_a)={guess_source_a} v(xbias.source_b)={guess_source_b}
 + v(bias_cmp)={guess_tail_gate} v(xdut.source_p)={guess_source_p} v(xdut.source_n)={guess_source_n}
 

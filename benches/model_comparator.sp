@@ -40,7 +40,7 @@ IIREF    0 iref 10u
 RIREF    iref 0 10meg
 CIREF    iref 0 1p
 
-XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd 0 cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm replica_gate replica_gate vdd 0 cleduty_bias
 
 * ==============================================================================
 * Input drive about the bias generator's vocm, 500 ohm each side
@@ -83,7 +83,7 @@ CWCMP  bias_cmp 0 20f
 .nodeset v(xdut.x)={0.72-0.37*high} v(xdut.y)={0.35+0.37*high}
 + v(xdut.rail_p)={vdd*high} v(xdut.rail_n)={vdd*(1-high)}
 + v(xdut.drive_p)={vdd*(1-high)} v(xdut.drive_n)={vdd*high} v(out)={vdd*high} v(outb)={vdd*(1-high)}
-+ v(xbias.replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
++ v(replica_gate)={guess_bias} v(xbias.amp_drain)={guess_amp} v(xbias.drain_a)={guess_drain_a}
 + v(xbias.drain_b)={guess_drain_b} v(xbias.source_a)={guess_source_a} v(xbias.source_b)={guess_source_b}
 + v(bias_cmp)={guess_tail_gate} v(xdut.source_p)={guess_source_p} v(xdut.source_n)={guess_source_n}
 

@@ -44,7 +44,7 @@ LDCN   dcn   vgn   1g
 .param guess_x = 0.72  guess_y = 0.35
 .nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={guess_x} v(xint.xcmp.y)={guess_y}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
-+ v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
++ v(xint.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
 + v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
@@ -82,7 +82,7 @@ op
 
 * bias nodes do not depend on the latch state, so the first solution's values
 * are exact guesses for the second
-let guess = v(xint.xbias.replica_gate)
+let guess = v(xint.replica_gate)
 alterparam guess_bias = $&guess
 let guess = v(xint.xbias.amp_drain)
 alterparam guess_amp = $&guess

@@ -43,7 +43,7 @@ LDCN   dcn   vgn   1g
 .param guess_x = 0.72  guess_y = 0.35
 .nodeset v(pwm)=0 v(pwmb)={vdd} v(xint.xcmp.x)={guess_x} v(xint.xcmp.y)={guess_y}
 + v(xint.xcmp.rail_p)=0 v(xint.xcmp.rail_n)={vdd} v(xint.xcmp.drive_p)={vdd} v(xint.xcmp.drive_n)=0
-+ v(xint.xbias.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
++ v(xint.replica_gate)={guess_bias} v(xint.xbias.amp_drain)={guess_amp} v(xint.xbias.drain_a)={guess_drain_a}
 + v(xint.xbias.drain_b)={guess_drain_b} v(xint.xbias.source_a)={guess_source_a}
 + v(xint.xbias.source_b)={guess_source_b} v(xint.bias_cmp)={guess_tail_gate}
 + v(xint.xcmp.source_p)={guess_source_p} v(xint.xcmp.source_n)={guess_source_n}
@@ -68,7 +68,7 @@ IKICK xint.xcmp.y 0 dc {kick}
 * ==============================================================================
 
 XCMP cinp cinn cout coutb cbias vdd 0 cleduty_comparator
-XCBIAS ciref cvrefp cvrefn cbias_ota cbias cvocm vdd 0 cleduty_bias
+XCBIAS ciref cvrefp cvrefn cbias_ota cbias cvocm creplica_gate creplica_gate vdd 0 cleduty_bias
 XCDAC cout coutb cvrefp cvrefn cdacp cdacn vdd 0 cleduty_dac
 XCFIX ccm cvrefp cvrefn ciref ctest_en cout vdd 0 bench_fixture
 RCDACP cdacp ccm 1
@@ -77,8 +77,8 @@ RCDACN cdacn ccm 1
 CCBOTA cbias_ota 0 4p
 
 * integrator outputs modelled by 100 ohm sources, symmetric about vocm
-* the OTA's output common mode, a unit and a half below vrefn
-.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
+* the OTA's output common mode, a unit below vrefn
+.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
 .param held_level = {vocm-0.2}
 * .noise takes its input source at unit AC whatever the deck gives, so VCIN
 * is the differential level and each side follows it by half
@@ -89,7 +89,7 @@ RCINP cinp_src cinp 100
 RCINN cinn_src cinn 100
 .nodeset v(cout)=0 v(coutb)={vdd} v(xcmp.x)=0.72 v(xcmp.y)=0.35
 + v(xcmp.rail_p)=0 v(xcmp.rail_n)={vdd} v(xcmp.drive_p)={vdd} v(xcmp.drive_n)=0
-+ v(xcbias.replica_gate)={guess_bias} v(xcbias.amp_drain)={guess_amp} v(xcbias.drain_a)={guess_drain_a}
++ v(creplica_gate)={guess_bias} v(xcbias.amp_drain)={guess_amp} v(xcbias.drain_a)={guess_drain_a}
 + v(xcbias.drain_b)={guess_drain_b} v(xcbias.source_a)={guess_source_a}
 + v(xcbias.source_b)={guess_source_b} v(cbias)={guess_tail_gate}
 + v(xcmp.source_p)={guess_source_p} v(xcmp.source_n)={guess_source_n}
@@ -121,7 +121,7 @@ op
 
 * bias nodes do not depend on the latch state, so the first solution's values
 * are exact guesses for the second
-let guess = v(xint.xbias.replica_gate)
+let guess = v(xint.replica_gate)
 alterparam guess_bias = $&guess
 let guess = v(xint.xbias.amp_drain)
 alterparam guess_amp = $&guess

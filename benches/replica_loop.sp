@@ -5,8 +5,8 @@ Cleduty replica loop gain by Tian probe
 
 .param inject = 1
 
-* the OTA's output common mode, a unit and a half below vrefn
-.param vocm = {vrefn - 0.15*(vrefp - vrefn)}
+* the OTA's output common mode, a unit below vrefn
+.param vocm = {vrefn - 0.1*(vrefp - vrefn)}
 
 * ==============================================================================
 * Supplies, references and bias current
@@ -25,7 +25,7 @@ IIREF    0 iref 10u
 RIREF    iref 0 10meg
 CIREF    iref 0 1p
 
-XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd 0 cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm loop_out replica_gate vdd 0 cleduty_bias
 
 * ==============================================================================
 * Comparator as the tail load
@@ -56,35 +56,30 @@ CWPWMB outb     0 20f
 * Tian probe
 * ==============================================================================
 
-* In series between the second-stage drain and the tail mirror diode. The
-* resistor that joins them in the cell is opened in the control section, so
-* the probe carries the loop alone.
-VPROBE xbias.amp_drain xbias.replica_gate dc 0 ac {inject}
-IPROBE 0 xbias.replica_gate dc 0 ac {1-inject}
+* In series between the cell's loop_out and replica_gate ports, which the
+* loop's top level joins, so the probe sits in the loop as drawn.
+VPROBE loop_out replica_gate dc 0 ac {inject}
+IPROBE 0 replica_gate dc 0 ac {1-inject}
 
 .control
 set num_threads=1
 option noinit
 
 * voltage injection
-alter @r.xbias.xrl.rhead[resistance] = 1e15
-alter @r.xbias.xrl.rbody[resistance] = 1e15
-save v(xbias.replica_gate) i(VPROBE)
+save v(replica_gate) i(VPROBE)
 ac dec 40 10 10g
-let voltage_run = v(xbias.replica_gate)
+let voltage_run = v(replica_gate)
 let current_run = i(VPROBE)
 set voltage_plot = "$curplot"
 
 * current injection
 alterparam inject = 0
 reset
-alter @r.xbias.xrl.rhead[resistance] = 1e15
-alter @r.xbias.xrl.rbody[resistance] = 1e15
-save v(xbias.replica_gate) i(VPROBE)
+save v(replica_gate) i(VPROBE)
 ac dec 40 10 10g
 let v1 = {$voltage_plot}.voltage_run
 let i1 = {$voltage_plot}.current_run
-let v2 = v(xbias.replica_gate)
+let v2 = v(replica_gate)
 let i2 = i(VPROBE)
 
 * return ratio, positive for negative feedback at low frequency

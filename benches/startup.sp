@@ -34,7 +34,7 @@ VDD vdd 0 pwl(0 0 1u {vdd*loop_on})
 * Bias generator alone, 100 us ramp
 * ==============================================================================
 
-XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm bvdd 0 cleduty_bias
+XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm breplica_gate breplica_gate bvdd 0 cleduty_bias
 XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
 VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
 

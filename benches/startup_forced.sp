@@ -34,14 +34,14 @@ VDD vdd 0 pwl(0 0 1u {vdd*loop_on})
 * Bench-only clamps hold the replica loop's nodes at vss through the ramp and
 * let go at 1 us. A nodeset would not hold them, because gmin stepping drops it.
 VFORCE force 0 pwl(0 {1.8*force_on} 1u {1.8*force_on} 1.01u 0)
-XCLAMPG xdut.xloop.xbias.replica_gate force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
+XCLAMPG xdut.xloop.replica_gate force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 XCLAMPB xdut.xloop.bias_cmp force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
 * ==============================================================================
 * Bias generator alone, 100 us ramp
 * ==============================================================================
 
-XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm bvdd 0 cleduty_bias
+XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm breplica_gate breplica_gate bvdd 0 cleduty_bias
 XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
 VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
 

@@ -43,7 +43,7 @@ XCMP outp outn pwm pwmb bias_cmp vdd vss cleduty_comparator
 XDAC pwm pwmb vrefp vrefn vgp vgn vdd vss cleduty_dac
 
 * bias generator
-XBIAS iref vrefp vrefn bias_ota bias_cmp vocm vdd vss cleduty_bias
+XBIAS iref vrefp vrefn bias_ota bias_cmp vocm replica_gate replica_gate vdd vss cleduty_bias
 
 * ==============================================================================
 * Estimated wire loads

@@ -12,7 +12,7 @@
 * integrator's output common mode, so the replica and the comparator share one
 * operating point.
 
-.subckt cleduty_bias iref vrefp vrefn bias_ota bias_cmp vocm vdd vss
+.subckt cleduty_bias iref vrefp vrefn bias_ota bias_cmp vocm loop_out replica_gate vdd vss
 
 * ==============================================================================
 * OTA unit
@@ -28,33 +28,33 @@ XRO iref bias_ota vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 
 * 23 equal units of 50 mV from vrefp to vss. vrefn sits 13 units up, so the
 * string draws the same current above and below it and the vrefn pin carries
-* no DC. vocm sits a unit and a half below vrefn (0.575 V), where the pair
-* keeps its margin at ss_hot and the tails theirs at ss_cold. The replica's
-* gates take step_high (0.75 V) and step_low (0.40 V), 0.35 V apart about
-* vocm, which sets the trip point.
-XRD1  vrefp  step21 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD2  step21 step20 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD3  step20 step19 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD4  step19 step18 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD5  step18 step17 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD6  step17 step16 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD7  step16 step15 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD8  step15 step_high vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD9  step_high step13 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD10 step13 vrefn  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-* vocm a unit and a half below vrefn
-XRD11 vrefn  vocm   vss sky130_fd_pr__res_high_po w=1 l=45 mult=1
-XRD13 vocm   step10 vss sky130_fd_pr__res_high_po w=1 l=45 mult=1
-XRD14 step10 step9 vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD15 step9 step_low vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD16 step_low step7  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD17 step7  step6  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD18 step6  step5  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD19 step5  step4  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD20 step4  step3  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD21 step3  step2  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD22 step2  step1  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD23 step1  vss    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+* no DC. vocm sits one unit below vrefn (0.60 V), where the pair keeps its
+* margin at ss_hot and the tails theirs at ss_cold. The replica's gates take
+* step_high (0.75 V) and step_low (0.40 V), 0.35 V apart, which sets the trip
+* point.
+XRD1  vrefp     step22    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD2  step22    step21    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD3  step21    step20    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD4  step20    step19    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD5  step19    step18    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD6  step18    step17    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD7  step17    step16    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD8  step16    step_high vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD9  step_high step14    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD10 step14    vrefn     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD11 vrefn     vocm      vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD12 vocm      step11    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD13 step11    step10    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD14 step10    step9     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD15 step9     step_low  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD16 step_low  step7     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD17 step7     step6     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD18 step6     step5     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD19 step5     step4     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD20 step4     step3     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD21 step3     step2     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD22 step2     step1     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD23 step1     vss       vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 
 * ==============================================================================
 * Replica pair and latch load
@@ -95,8 +95,9 @@ XNM pbias bias_ota vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.8 nf=1 ad=0.232 as=0.
 XPM pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
 XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
 
-* stability bench opens the loop across this resistor
-XRL amp_drain replica_gate vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
+* The loop leaves the cell at loop_out and returns at replica_gate; the
+* level above joins the two, and the stability bench puts its probe between.
+XRL amp_drain loop_out vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
 
 * dominant pole, to vdd so that a supply ramp leaves the tails off
 XCB replica_gate vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
