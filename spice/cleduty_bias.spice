@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 *
 * The replica is the comparator's degenerated PMOS pair and NMOS latch load,
-* with its gates 0.35 V apart on taps of the reference string near the
+* with its gates 0.30 V apart on taps of the reference string about the
 * comparator's input common mode vocm. drain_a compares RA's current with seven
 * times RB's, and the loop sets the tail bias at which the two are equal, so
 * the trip point follows the reference rather than mobility. replica_gate is
@@ -30,8 +30,8 @@ XRO iref bias_ota vss sky130_fd_pr__res_high_po w=1 l=10 mult=1
 * string draws the same current above and below it and the vrefn pin carries
 * no DC. vocm sits one unit below vrefn (0.60 V), where the pair keeps its
 * margin at ss_hot and the tails theirs at ss_cold. The replica's gates take
-* step_high (0.75 V) and step_low (0.40 V), 0.35 V apart, which sets the trip
-* point.
+* step_high (0.75 V) and step_low (0.45 V), 0.30 V apart about vocm, which
+* sets the trip point.
 XRD1  vrefp     step22    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD2  step22    step21    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD3  step21    step20    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
@@ -45,9 +45,9 @@ XRD10 step14    vrefn     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD11 vrefn     vocm      vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD12 vocm      step11    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD13 step11    step10    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD14 step10    step9     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD15 step9     step_low  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XRD16 step_low  step7     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD14 step10    step_low  vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD15 step_low  step8     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
+XRD16 step8     step7     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD17 step7     step6     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD18 step6     step5     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 XRD19 step5     step4     vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
@@ -60,26 +60,27 @@ XRD23 step1     vss       vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 * Replica pair and latch load
 * ==============================================================================
 
-* The replica is three quarters of a comparator side at its lengths and
-* current density, so it draws 0.75 of the comparator's tail current. Its
-* offset moves both trip points and so the limit-cycle frequency. RB is twice
-* RA, so that RA cannot win with both tails in triode, which would otherwise
-* hold replica_gate at vss.
-XRA drain_a step_low source_a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=24 nf=6 ad=6.96 as=6.96 pd=51.48 ps=51.48 mult=1 m=1
-XRB drain_b step_high source_b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=48 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 mult=1 m=1
+* The replica is one comparator side at its lengths and current density, so
+* it draws the comparator's tail current. Its offset moves both trip points
+* together and so reaches the hysteresis width twice, which is why it is no
+* smaller. RB is twice RA, so that RA cannot win with both tails in triode,
+* which would otherwise hold replica_gate at vss.
+XRA drain_a step_low source_a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 mult=1 m=1
+XRB drain_b step_high source_b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 mult=1 m=1
 
-* the comparator's RDEG, scaled to the replica
-XRR source_a source_b vss sky130_fd_pr__res_high_po w=3.0 l=1.3 mult=1
+* the comparator's RDEG
+XRR source_a source_b vss sky130_fd_pr__res_high_po w=4.0 l=1.3 mult=1
 
-* replica tails, 0.75 of the comparator's tail halves, lvt and wide for
+* replica tails, equal to the comparator's tail halves, lvt and wide for
 * headroom at ss_cold
-XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=40 ad=104.4 as=104.4 pd=743.2 ps=743.2 mult=1 m=1
-XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=360 nf=40 ad=104.4 as=104.4 pd=743.2 ps=743.2 mult=1 m=1
+XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=60 ad=139.2 as=143.84 pd=977.4 ps=1009.98 mult=1 m=1
+XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=60 ad=139.2 as=143.84 pd=977.4 ps=1009.98 mult=1 m=1
 
-* diode on the low side, seven diodes' worth of cross device on the high side,
-* at the comparator loads' length and current density
-XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.625 nf=1 ad=0.7612 as=0.7612 pd=5.83 ps=5.83 mult=1 m=1
-XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=2.625 nf=1 ad=0.7612 as=0.7612 pd=5.83 ps=5.83 mult=7 m=7
+* Diode on the low side at the comparator diode's W/L but four times its
+* area, because its mismatch moves both trip points. Seven diodes' worth of
+* cross device on the high side at the comparator's short length.
+XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.9 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=1 m=1
+XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 mult=7 m=7
 
 * ==============================================================================
 * Error amplifier
