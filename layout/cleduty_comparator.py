@@ -32,10 +32,10 @@ SIZES = {
     "XM2F":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM2G":  ("pfet_lvt",    4.0,   0.35,  1,       1),
     "XM2H":  ("pfet_lvt",    4.0,   0.35,  1,       1),
-    "XM0P":  ("pfet_lvt",    24.0,  0.5,   20,      1),
-    "XM0N":  ("pfet_lvt",    24.0,  0.5,   20,      1),
-    "XM3":   ("nfet_lvt",    3.5,   0.15,  1,       1),
-    "XM4":   ("nfet_lvt",    3.5,   0.15,  1,       1),
+    "XM0P":  ("pfet_lvt",    24.0,  0.5,   40,      1),
+    "XM0N":  ("pfet_lvt",    24.0,  0.5,   40,      1),
+    "XM3":   ("nfet_lvt",    5.5,   0.45,  1,       1),
+    "XM4":   ("nfet_lvt",    5.5,   0.45,  1,       1),
     "XM5":   ("nfet_lvt",    3.5,   0.15,  1,       7),
     "XM6":   ("nfet_lvt",    3.5,   0.15,  1,       7),
     "XM7":   ("nfet_lvt",    1.5,   0.15,  1,       1),
@@ -355,7 +355,14 @@ def draw_island(island, x0, y0, stubs, down=()):
         toward = island.get("toward")
         if toward:
             bridge = x1 + GATHERED_GAP + 0.2 if toward == "right" else x0 - GATHERED_GAP - 0.2
-            box("li", min(xs + [bridge]) - PAD / 2, pad_near, max(xs + [bridge]) + PAD / 2, pad_far)
+            # reaching the far edge too carries an outer neighbour's bar on
+            far_edge = x0 + PAD / 2 if toward == "right" else x1 - PAD / 2
+            span = xs + [bridge, far_edge] + tied.get(net, [])
+            box("li", min(span) - PAD / 2, pad_near, max(span) + PAD / 2, pad_far)
+            # a diode's drain column meets its own bar here
+            if side == 1:
+                for xt in tied.get(net, []):
+                    square("mcon", xt, pad_mid, CONTACT)
             box("npc", min(xs) - 0.2, pad_mid - 0.185 - (PAD + BAR_SPACE) * side,
                 max(xs) + 0.2, pad_mid + 0.185)
             continue
@@ -451,19 +458,15 @@ def pair_rows():
 
 
 def latch_row():
-    """Latch in one island, each diode sharing its drain with a cross device
-    at the island's ends and the rest in drain pairs, ABBA about the centre,
-    with the x and y copies of the output stages beside it under the same
-    gate bars."""
-    side_x = fingers_of("XM3") + fingers_of("XM5")
-    side_y = fingers_of("XM6") + fingers_of("XM4")
-    pairs = len(side_x) // 2
-    latch = []
-    for label in abba(pairs) + abba(pairs, 1):
-        source = side_x if label == "A" else side_y
-        latch += [source.pop(0) for _ in range(2)]
-    latch += side_x + side_y
-    return fingers_of("XM7") + fingers_of("XM12") + latch + fingers_of("XM8") + fingers_of("XM11")
+    """Cross devices in one island in ABBA order, the long diodes
+    beside it and the x and y copies of the output stages outside them, all
+    under the same gate bars."""
+    side_x = fingers_of("XM5")
+    side_y = fingers_of("XM6")
+    latch = [(side_x if label == "A" else side_y).pop(0)
+             for label in abba(len(side_x) + len(side_y))]
+    return (fingers_of("XM7") + fingers_of("XM12") + fingers_of("XM3") + latch
+            + fingers_of("XM4") + fingers_of("XM8") + fingers_of("XM11"))
 
 
 def output_rows():

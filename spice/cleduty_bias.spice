@@ -78,9 +78,11 @@ XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=60
 
 * Diode on the low side at the comparator diode's W/L but four times its
 * area, because its mismatch moves both trip points. Seven diodes' worth of
-* cross device on the high side at the comparator's short length.
+* cross device on the high side, longer than the comparator's for area: it
+* also tilts the trip down where devices are slow and hot, which narrows the
+* limit cycle's spread over the corners.
 XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.9 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=1 m=1
-XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 mult=7 m=7
+XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=4.375 nf=1 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 mult=7 m=7
 
 * ==============================================================================
 * Error amplifier
