@@ -38,7 +38,7 @@ XMT  tail     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=
 * bench's level-shift paths reach at tt.
 XMBP drain1p  bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 XMBN drain1n  bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
-* CMFB sinks, 20 to 35 uA over the corners; at the cascode sources they add
+* CMFB sinks, 18 to 35 uA over the corners; at the cascode sources they add
 * no capacitance to the first-stage outputs. Their noise reaches the input
 * differentially, so they are long, for a low gm and little flicker noise.
 XMSP drain1p  cmgate   vss      vss sky130_fd_pr__nfet_01v8     L=2   W=8    nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16   mult=1 m=1
@@ -54,21 +54,24 @@ XMLS loadgate bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=
 * Second stage
 * ==============================================================================
 
-* 160 uA, four times the 40 uA peak signal current, and 1.5 mS at tt so that
-* the second pole stays clear of the crossing
-XM5  outp     stage1p  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=160  nf=16 ad=23.2  as=26.1  pd=164.6 ps=185.2  mult=1 m=1
-XM6  outn     stage1n  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=160  nf=16 ad=23.2  as=26.1  pd=164.6 ps=185.2  mult=1 m=1
-XM7  outp     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=16 m=16
-XM8  outn     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=16 m=16
+* 120 uA, three times the 40 uA peak signal current, 1.1 mS at tt; the
+* sources keep the current density of 1 uA/um so that their Vsg, which is the
+* first-stage loads' Vsd, holds the loads' margin at ff_hot_low
+XM5  outp     stage1p  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=120  nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06 mult=1 m=1
+XM6  outn     stage1n  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=120  nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06 mult=1 m=1
+XM7  outp     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=12 m=12
+XM8  outn     bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=12 m=12
 
 * ==============================================================================
 * Miller compensation
 * ==============================================================================
 
-* About 550 ohm, a little under 1/gm5 at tt. A larger value puts the zero
-* under the crossing at ss_cold, where the poly is high and gm5 is 1.8 mS.
-XRZP stage1p  millerp  vss sky130_fd_pr__res_high_po w=2 l=3.15 mult=1
-XRZN stage1n  millern  vss sky130_fd_pr__res_high_po w=2 l=3.15 mult=1
+* About 1.1 kohm, 1.25 over gm5 at tt. Rz gm5 runs from 0.9 at ff_hot_low
+* (hot devices, low poly, a right-half-plane zero near 250 MHz) to 1.7 at
+* ss_cold (zero near 45 MHz, loop gain flat to a crossing near 190 MHz), and
+* this length leaves both ends about 62 and 70 deg.
+XRZP stage1p  millerp  vss sky130_fd_pr__res_high_po w=2 l=5.6 mult=1
+XRZN stage1n  millern  vss sky130_fd_pr__res_high_po w=2 l=5.6 mult=1
 * 6 pF against 2.8 mS puts the crossing near 60 MHz at tt;
 * bottom plate on the output
 XCCP millerp outp sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6 mult=1 m=1
@@ -96,10 +99,12 @@ XMTA cmtail   tailbias vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=
 XMPB tailbias tailbias vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=20   nf=2  ad=2.9   as=5.8   pd=20.58 ps=41.16  mult=1 m=1
 XMPS tailbias bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58   mult=1 m=1
 
-* lag network, 10 kohm and 12.8 pF for a zero near 1.2 MHz, well under
-* the 8 to 18 MHz crossing; a higher zero left 50 deg at ff_cold
-XRL  cmgate   cmlag    vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
-XCL  cmlag    vss      sky130_fd_pr__cap_mim_m3_1 w=80 l=80 mult=1 m=1
+* Lag network, 13 kohm and 16.2 pF for a zero near 0.75 MHz. With hot
+* devices the sinks run at 18 uA and the crossing falls to 4 MHz, while low R
+* and C raise the zero. 10 kohm and 12.8 pF left 53 deg there, and a higher
+* zero left 50 deg at ff_cold.
+XRL  cmgate   cmlag    vss sky130_fd_pr__res_high_po w=1 l=40 mult=1
+XCL  cmlag    vss      sky130_fd_pr__cap_mim_m3_1 w=90 l=90 mult=1 m=1
 
 * ==============================================================================
 * Estimated wire loads
