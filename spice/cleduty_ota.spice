@@ -54,8 +54,8 @@ XMLS loadgate bias     vss      vss sky130_fd_pr__nfet_01v8     L=2   W=4    nf=
 * Second stage
 * ==============================================================================
 
-* 120 uA, three times the 40 uA peak signal current, 1.1 mS at tt; the
-* sources keep the current density of 1 uA/um so that their Vsg, which is the
+* 120 uA, over twice the 50 uA that C takes at 0.3 V input, 1.1 mS at tt;
+* the sources keep their density of 1 uA/um, so their Vsg, which is the
 * first-stage loads' Vsd, holds the loads' margin at ff_hot_low
 XM5  outp     stage1p  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=120  nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06 mult=1 m=1
 XM6  outn     stage1n  vdd      vdd sky130_fd_pr__pfet_01v8_lvt L=1   W=120  nf=12 ad=17.4  as=20.3  pd=123.48 ps=144.06 mult=1 m=1
