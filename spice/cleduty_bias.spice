@@ -82,7 +82,7 @@ XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=60
 * also tilts the trip down where devices are slow and hot, which narrows the
 * limit cycle's spread over the corners.
 XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.9 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=1 m=1
-XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=4.375 nf=1 ad=1.2687 as=1.2687 pd=9.33 ps=9.33 mult=7 m=7
+XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=7 m=7
 
 * ==============================================================================
 * Error amplifier
