@@ -35,12 +35,13 @@ signoff: layout model rtl
 	exit $$status
 
 # ==============================================================================
-# Drawn comparator
+# Drawn blocks
 # ==============================================================================
 
 # KLayout's Python module lives in the tools' own interpreter
 layout:
 	$(PYTHON_EXE) layout/cleduty_comparator.py
+	$(PYTHON_EXE) layout/cleduty_dac.py
 
 # ==============================================================================
 # Behavioural model
