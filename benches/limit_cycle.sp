@@ -28,7 +28,11 @@ set wr_vecnames
 save v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
 * 0.2 ns steps halve the cost of the 94 runs against 0.1 ns, and moved the
 * frequency by 0.02% and the offset by 0.03 mV at tt and ss_hot
-tran 0.2n 6u
+* 4 us, measured from 2 us: against a 6 us record measured from 4 us this moved
+* the frequency by 0.02% and the offset by 0.11 mV at tt and ss_hot. A 3 us
+* record from 1.5 us moved the offset by 0.29 mV at tt, because it drifts by
+* about 0.1 mV a microsecond after the start.
+tran 0.2n 4u
 wrdata pwm.txt v(pwm) v(xdut.xloop.xdac.swp) v(xdut.xloop.xdac.swn) i(vdd)
 .endc
 .end

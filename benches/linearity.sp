@@ -30,8 +30,10 @@ foreach level -0.3 -0.15 0 0.15 0.3
   alterparam vin = $level
   reset
 * 0.2 ns steps, as in limit_cycle; against 0.1 ns they moved the
-* nonlinearity at ss_hot by 0.004% FS
-  tran 0.2n 7u
+* nonlinearity at ss_hot by 0.004% FS. 5 us, measured from 2 us: against 7 us
+* from 4 us this moved it by 0.007% FS at tt and 0.0003% FS at ss_hot. A
+* window under 3 us holds too few periods at 0.3 V and ss_hot.
+  tran 0.2n 5u
   set outfile = pwm_{$&index}.txt
   wrdata $outfile v(pwm)
   let index = index + 1

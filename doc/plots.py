@@ -48,7 +48,7 @@ def linearity_periods():
     result = []
     for index in range(len(LEVELS)):
         data = record("linearity", f"pwm_{index}.txt")
-        result.append(periods(data["time"], data["v(pwm)"], 4.0e-6, 4))
+        result.append(periods(data["time"], data["v(pwm)"], 2.0e-6, 4))
     return result
 
 
@@ -59,7 +59,7 @@ def linearity_periods():
 def limit_cycle():
     data = record("limit_cycle", "pwm.txt")
     time = data["time"]
-    shown = (time >= 5.0e-6) & (time <= 5.6e-6)
+    shown = (time >= 3.4e-6) & (time <= 4.0e-6)
     figure, axes = plt.subplots(2, 1, figsize=(6, 3.6), sharex=True)
     axes[0].plot(time[shown] * 1e6, data["v(pwm)"][shown], color="black", linewidth=1)
     axes[0].set_ylabel("pwm (V)")
