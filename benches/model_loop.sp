@@ -24,14 +24,14 @@ VDD vdd 0 pwl(0 0 200n {vdd})
 * Run
 * ==============================================================================
 
-* The loop settles by 4 us, and 3 us more hold seven periods or more at
+* The frequency settles by 2 us, and 3 us more hold seven periods or more at
 * 0.3 V. Steps of 0.2 ns halve the cost against 0.1 ns, and moved the three
 * frequencies by under 0.02% at tt.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pwm)
-tran 0.2n 7u
+tran 0.2n 5u
 wrdata pwm.txt v(pwm)
 .endc
 .end
