@@ -28,7 +28,14 @@ def arguments(argv):
     options.add_argument("--netlist", action="append", default=[],
                          help="deck or netlist whose subcircuits place the devices; with it, "
                               "the kit's leaf cells and their parallel copies count as one")
-    return options.parse_args(argv)
+    options.add_argument("--schematic", action="append", default=[],
+                         help="schematic of a drawn cell, read after the netlists; a group of "
+                              "extracted devices takes the names of the schematic devices on "
+                              "the same nets (relative to the current folder, not --dir)")
+    settings = options.parse_args(argv)
+    if settings.schematic and not settings.netlist:
+        options.error("--schematic needs --netlist")
+    return settings
 
 
 # ==============================================================================
@@ -197,9 +204,18 @@ def parallel_key(cell, nets):
     return cell, tuple(nets)
 
 
-def groups(names, cells):
+def schematic_names(cells):
+    """{parallel key: [instance paths]} of the schematic's leaf cells."""
+    result = {}
+    for path, (cell, nets) in cells.items():
+        result.setdefault(parallel_key(cell, nets), []).append(path)
+    return result
+
+
+def groups(names, cells, schematic=None):
     """{group name: [vectors]}. Every device inside a leaf cell goes with its
-    cell, and cells of one kind on the same nets go together."""
+    cell, and cells of one kind on the same nets go together. With a
+    schematic, a group is named after the schematic devices on its nets."""
     leaves = sorted(cells, key=len, reverse=True)
     members = {}
     for name in names:
@@ -208,8 +224,10 @@ def groups(names, cells):
         key = ("device", label(name)) if owner is None else parallel_key(*cells[owner])
         members.setdefault(key, []).append((owner or label(name), name))
     result = {}
-    for entries in members.values():
+    for key, entries in members.items():
         owners = sorted({owner for owner, _ in entries})
+        if schematic and key in schematic:
+            owners = sorted(schematic[key])
         title = owners[0]
         if len(owners) > 1:
             title += f" and {len(owners) - 1} more in parallel"
@@ -256,9 +274,17 @@ def main(argv):
 
     # Devices, or leaf cells and their parallel copies
     if settings.netlist:
-        cells = leaf_cells([resolve(settings.dir, netlist) for netlist in settings.netlist])
+        netlists = [resolve(settings.dir, netlist) for netlist in settings.netlist]
+        cells = leaf_cells(netlists)
+
+        # Extraction renames the devices of a drawn cell but keeps its labelled
+        # nets, so the schematic's own definitions, read last, place devices
+        # on the same nets under their schematic names.
+        schematic = None
+        if settings.schematic:
+            schematic = schematic_names(leaf_cells(netlists + settings.schematic))
         shares = {title: sum(power[name] for name in vectors)
-                  for title, vectors in groups(names, cells).items()}
+                  for title, vectors in groups(names, cells, schematic).items()}
     else:
         shares = {label(name): power[name] for name in names}
 

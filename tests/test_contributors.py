@@ -161,6 +161,88 @@ def test_netlist_port_count_fails(command, run_folder):
 
 
 # ==============================================================================
+# Extracted devices under their schematic names
+# ==============================================================================
+
+# The extracted cell splits the tail into two fingers on labelled nets and
+# keeps a drawn dummy that the schematic lacks
+EXTRACTED = """* cells
+.subckt comparator inp inn out vdd vss
+X0 tail bias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1
+X1 vss bias tail vss sky130_fd_pr__nfet_01v8 w=3.5 l=1
+X2 out inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends comparator
+XCMP cinp cinn cout vdd 0 comparator
+"""
+
+SCHEMATIC = """* comparator schematic
+.subckt comparator inp inn out vdd vss
+XTAIL tail bias vss vss sky130_fd_pr__nfet_01v8 w=7 l=1 nf=2
+XPAIRA out inp tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XPAIRB tail inp out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+.ends comparator
+"""
+
+DRAWN = {
+    "onoise.m.xcmp.x0.msky130_fd_pr__nfet_01v8": 2.0,
+    "onoise.m.xcmp.x1.msky130_fd_pr__nfet_01v8": 2.0,
+    "onoise.m.xcmp.x2.msky130_fd_pr__nfet_01v8_lvt": np.sqrt(3.0),
+    "onoise.m.xcmp.x3.msky130_fd_pr__nfet_01v8": 1.0,
+}
+
+
+def drawn_summary():
+    columns = {"frequency": FREQUENCY, "inoise_spectrum": np.full_like(FREQUENCY, 1e-9)}
+    for name, density in DRAWN.items():
+        columns[name] = np.full_like(FREQUENCY, density)
+    total = np.sqrt(sum(density ** 2 for density in DRAWN.values()))
+    columns["onoise_spectrum"] = np.full_like(FREQUENCY, total)
+    return columns
+
+
+def test_schematic_names(command, run_folder):
+    # Powers 8, 3 and 1 of 12
+    write_raw(run_folder / "noise_devices.raw", drawn_summary())
+    (run_folder / "cells.spice").write_text(EXTRACTED)
+    (run_folder / "comparator.spice").write_text(SCHEMATIC)
+    result = command("contributors", ["--file", "noise_devices.raw", "--netlist", "cells.spice",
+                                      "--schematic", "comparator.spice"])
+    assert result.code == 0, result.err
+    assert result.figures == pytest.approx({"contrib_1_pct": 800 / 12, "contrib_2_pct": 300 / 12,
+                                            "contrib_3_pct": 100 / 12}, abs=1e-5)
+    assert names(result) == ["xcmp.xtail", "xcmp.xpaira and 1 more in parallel", "xcmp.x3"]
+
+
+def test_schematic_on_other_nets_keeps_extracted_names(command, run_folder):
+    write_raw(run_folder / "noise_devices.raw", drawn_summary())
+    (run_folder / "cells.spice").write_text(EXTRACTED)
+    (run_folder / "comparator.spice").write_text(SCHEMATIC.replace("XTAIL tail bias", "XTAIL out bias"))
+    result = command("contributors", ["--file", "noise_devices.raw", "--netlist", "cells.spice",
+                                      "--schematic", "comparator.spice"])
+    assert result.code == 0, result.err
+    assert names(result) == ["xcmp.x0 and 1 more in parallel", "xcmp.xpaira and 1 more in parallel",
+                             "xcmp.x3"]
+
+
+def test_missing_schematic_fails(command, run_folder):
+    write_raw(run_folder / "noise_devices.raw", drawn_summary())
+    (run_folder / "cells.spice").write_text(EXTRACTED)
+    result = command("contributors", ["--file", "noise_devices.raw", "--netlist", "cells.spice",
+                                      "--schematic", "comparator.spice"])
+    assert result.code == 1
+    assert "comparator.spice: no such file" in result.err
+
+
+def test_schematic_without_netlist_fails(command, run_folder):
+    write_raw(run_folder / "noise_devices.raw", drawn_summary())
+    (run_folder / "comparator.spice").write_text(SCHEMATIC)
+    result = command("contributors", ["--file", "noise_devices.raw", "--schematic", "comparator.spice"])
+    assert result.code != 0
+    assert "--schematic needs --netlist" in result.err
+
+
+# ==============================================================================
 # Broken inputs
 # ==============================================================================
 
