@@ -28,11 +28,11 @@ VCLK clk_src 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)
 RCLK clk_src clk_pin 50
 XCLKBUF clk_pin 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_2
 
-* reset released after the supply ramp; start 4 us after the ramp, when the
+* reset released after the supply ramp; start 2 us after the ramp, when the
 * loop has settled as in the other benches
 VRST rst_src 0 pwl(0 0 500n 0 501n {vdd})
 RRST rst_src rst_n 1k
-VSTART start_src 0 pwl(0 0 4.2u 0 4.201u {vdd})
+VSTART start_src 0 pwl(0 0 2.2u 0 2.201u {vdd})
 RSTART start_src start 1k
 
 * pwm reaches the controller through its input buffer, which is also the
@@ -84,7 +84,7 @@ save v(pwm) v(clk) v(test_en) v(done) v(pc9_a) v(pc8_a) v(pc7_a) v(pc6_a)
 + v(hc1_a) v(hc0_a)
 * 0.2 ns steps, twice the loop benches', because the clock edges double the
 * cost of each step and neither the counts nor the duty need a finer one
-tran 0.2n 9.45u
+tran 0.2n 7.45u
 wrdata testmode.txt v(pwm) v(clk) v(test_en) v(done)
 
 * registers at the last point, well after done, bits at 0 V or the supply
