@@ -221,7 +221,7 @@ def draw_side(sign):
     # Rdac below the switch node, its dummy outside it with both heads on vss
     w, l = RDAC_SIZE
     heads = resistor(x_switch, w, l, nets["switch"], nets["out"])
-    resistor(sign * -X_DUMMY, w, l, "vss_top", "vss_bottom")
+    resistor(sign * -X_DUMMY, w, l, "vss", "vss")
     box("met1", sign * -X_DUMMY - M1_WIDTH / 2, RES_HEAD / 2 - 0.9,
         sign * -X_DUMMY + M1_WIDTH / 2, Y_PTAP + TAP_HEIGHT / 2 + 0.2)
     box("met1pin", x_switch - M1_WIDTH / 2, heads[nets["out"]] - 0.9,
