@@ -12,8 +12,9 @@ dac: switch resistance and current edges of the feedback DAC
 VDD vdd 0 {vdd}
 XREF vcm vrefp vrefn iref vdd 0 bench_references
 
-* d and db from kit inverters, as pwm and pwmb leave a gate; their inputs
-* have 100 ps edges through 100 ohm
+* d and db from kit inverters; an inv_4 (2.6 um NMOS, 4 um hvt PMOS) is
+* weaker than the comparator's output stage (4 um and 8 um), so its edges are
+* no faster than the loop's. Their inputs have 100 ps edges through 100 ohm.
 VDRV  drive_src  0 pulse(0 {vdd} 300n 100p 100p 300n 1u)
 VDRVB driveb_src 0 pulse({vdd} 0 300n 100p 100p 300n 1u)
 RDRV  drive_src  drive  100
