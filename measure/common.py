@@ -93,5 +93,6 @@ def run(prog, main, argv=None):
     except MeasureError as error:
         print(f"{prog}: error: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines))
+    if lines:
+        print("\n".join(lines))
     return 0

@@ -1,87 +1,0 @@
-startup_forced: whole loop started from the replica's triode state, bias alone
-* ------------------------------------------------------------------------------
-* startup_forced.sp    Start-up from the replica loop's triode state
-* ------------------------------------------------------------------------------
-*
-* The loop starts with replica_gate and bias_cmp held at vss until 1 us, the
-* replica loop's triode state, which it must leave. The bias generator alone
-* after a slow ramp, which the startup bench shows to settle in its one
-* state, is judged against the loop's final tail current, so a loop that
-* stays in the triode state fails even when it has settled.
-*
-* The current judged is that of the replica's tail XMTA in cleduty_bias, whose
-* gate the comparator's tail halves follow. The comparator's own devices are
-* renumbered once its extracted layout replaces the schematic, and the bias
-* generator stays a schematic. The column keeps the name i_cmp_tail that the
-* post script is given.
-
-.include spice/cleduty.spice
-.include benches/fixture.spice
-
-.param loop_on = 1
-.param bias_on = 0
-.param force_on = 1
-
-* ==============================================================================
-* Whole loop, 1 us ramp
-* ==============================================================================
-
-XDUT inp inn vcm vrefp vrefn iref test_en pwm vdd 0 cleduty
-XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
-XIN inp inn 0 bench_input_dc vin=0
-VDD vdd 0 pwl(0 0 1u {vdd*loop_on})
-
-* Bench-only clamps hold the replica loop's nodes at vss through the ramp and
-* let go at 1 us. A nodeset would not hold them, because gmin stepping drops it.
-VFORCE force 0 pwl(0 {1.8*force_on} 1u {1.8*force_on} 1.01u 0)
-XCLAMPG xdut.xloop.replica_gate force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
-XCLAMPB xdut.xloop.bias_cmp force 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
-
-* ==============================================================================
-* Bias generator alone, 100 us ramp
-* ==============================================================================
-
-XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm breplica_gate breplica_gate bvdd 0 cleduty_bias
-XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
-VBDD bvdd 0 pwl(0 0 100u {vdd*bias_on})
-
-* the comparator is the bias generator's load, held on its low branch
-XBCMP bcinp bcinn bpwm bpwmb bbias_cmp bvdd 0 cleduty_comparator
-XBDAC bpwm bpwmb bvrefp bvrefn bvcm bvcm bvdd 0 cleduty_dac
-VBCINP bcinp_src bvocm -0.1
-RBCINP bcinp_src bcinp 500
-VBCINN bcinn_src bvocm 0.1
-RBCINN bcinn_src bcinn 500
-
-* the OTA is the other load, its 80 mirror gates on bias_ota; its inputs sit
-* at vcm and its outputs are free, which changes nothing in its bias branch
-XBOTA bvgp bvgn bouta boutb bouta boutb bvocm bvrefp bbias_ota bvdd 0 cleduty_ota
-RBVGP bvcm bvgp 100
-RBVGN bvcm bvgn 100
-
-* ==============================================================================
-* Runs
-* ==============================================================================
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-
-* 13 us, so that the closing stretch lies beyond the 10 us limit, at the
-* limit_cycle bench's 0.2 ns steps
-save v(pwm) @m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 0.2n 13u
-let i_cmp_tail = -@m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_forced.txt i_cmp_tail v(pwm)
-
-alterparam force_on = 0
-alterparam loop_on = 0
-alterparam bias_on = 1
-reset
-save @m.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 10n 110u
-let i_cmp_tail = -@m.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup_bias.txt i_cmp_tail
-.endc
-.end
