@@ -41,6 +41,7 @@ signoff: layout model rtl
 # KLayout's Python module lives in the tools' own interpreter
 layout:
 	$(PYTHON_EXE) layout/cleduty_comparator.py
+	$(PYTHON_EXE) layout/cleduty_bias.py
 
 # ==============================================================================
 # Behavioural model

@@ -65,22 +65,23 @@ XRD23 step1     vss       vss sky130_fd_pr__res_high_po w=1 l=30 mult=1
 * together and so reaches the hysteresis width twice, which is why it is no
 * smaller. RB is twice RA, so that RA cannot win with both tails in triode,
 * which would otherwise hold replica_gate at vss.
-XRA drain_a step_low source_a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 mult=1 m=1
-XRB drain_b step_high source_b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 mult=1 m=1
+XRA drain_a step_low source_a vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=32 nf=8 ad=4.64 as=6.96 pd=34.32 ps=51.48 mult=1 m=1
+XRB drain_b step_high source_b vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=64 nf=16 ad=9.28 as=12.76 pd=68.64 ps=94.38 mult=1 m=1
 
 * the comparator's RDEG
 XRR source_a source_b vss sky130_fd_pr__res_high_po w=4.0 l=1.3 mult=1
 
 * replica tails, equal to the comparator's tail halves, lvt and wide for
-* headroom at ss_cold
-XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=60 ad=139.2 as=143.84 pd=977.4 ps=1009.98 mult=1 m=1
-XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=60 ad=139.2 as=143.84 pd=977.4 ps=1009.98 mult=1 m=1
+* headroom at ss_cold; drawn in 80 um fingers, because they carry only DC
+* and every extracted finger slows the loop
+XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=12 ad=139.2 as=150.8 pd=963.48 ps=1043.77 mult=1 m=1
+XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=12 ad=139.2 as=150.8 pd=963.48 ps=1043.77 mult=1 m=1
 
 * Diode on the low side at the comparator diode's W/L but four times its
 * area, because its mismatch moves both trip points. Seven diodes' worth of
 * cross device on the high side at the comparator's short length.
 XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.9 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=1 m=1
-XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.5 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 mult=7 m=7
+XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.5 nf=1 ad=0.96 as=0.96 pd=4.5486 ps=4.5486 mult=7 m=7
 
 * ==============================================================================
 * Error amplifier
@@ -88,13 +89,13 @@ XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3.5 nf=1 ad=1.0
 
 * wide and in weak inversion, so that drain_a rests near the latch's own
 * level at the trip and XNC sees the latch's drain voltage
-XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=3 m=3
+XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=1.9333 as=1.9333 pd=13.72 ps=13.72 mult=3 m=3
 
 * 10 uA pull-up through a PMOS mirror; it slews replica_gate out of the
 * triode state within a few us, where 1 uA took tens
 XNM pbias bias_ota vss vss sky130_fd_pr__nfet_01v8 L=4 W=0.8 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 mult=1 m=1
 XPM pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=1 m=1
-XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=10 m=10
+XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=2 nf=1 ad=0.29 as=0.348 pd=2.29 ps=2.748 mult=10 m=10
 
 * The loop leaves the cell at loop_out and returns at replica_gate; the
 * level above joins the two, and the stability bench puts its probe between.
