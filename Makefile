@@ -93,6 +93,7 @@ plots: layout model
 	signoff sim signoff/cleduty.toml noise --corner tt
 	python3 doc/plots.py
 	$(PYTHON_EXE) doc/layout_plot.py
+	$(PYTHON_EXE) doc/layout_plot.py bias
 
 clean:
 	rm -rf build

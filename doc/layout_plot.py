@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# layout_plot.py    Picture of the drawn comparator core
+# layout_plot.py    Picture of a drawn block
 # ------------------------------------------------------------------------------
 
 # Run with $PYTHON_EXE, which has the klayout module. The picture is drawn from
-# the GDS that layout/cleduty_comparator.py writes, with the kit's layer colours.
+# the GDS that layout/cleduty_BLOCK.py writes, with the kit's layer colours.
+# The block is named on the command line (default comparator).
 
 import os
 import sys
@@ -13,14 +14,15 @@ from pathlib import Path
 import klayout.lay as klay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "cleduty_comparator.gds"
-PNG = ROOT / "doc" / "comparator_layout.png"
+BLOCK = sys.argv[1] if len(sys.argv) > 1 else "comparator"
+GDS = ROOT / "build" / "layout" / f"cleduty_{BLOCK}.gds"
+PNG = ROOT / "doc" / f"{BLOCK}_layout.png"
 LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 HEIGHT = 1400    # pixels, the width follows the layout
 
 if not GDS.exists():
-    sys.exit(f"layout_plot: {GDS} is missing; run layout/cleduty_comparator.py first")
+    sys.exit(f"layout_plot: {GDS} is missing; run layout/cleduty_{BLOCK}.py first")
 
 view = klay.LayoutView()
 view.set_config("background-color", "#ffffff")
