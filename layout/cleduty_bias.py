@@ -310,6 +310,8 @@ def draw_row(islands, y0, pmos, buses, rails):
 
     left, right = x0 - TAP_GAP - TAP_WIDTH, x1 + TAP_GAP
     draw_tap(left, right + TAP_WIDTH, y0, y0 + TAP_WIDTH, pmos, rails)
+
+    # side taps keep tall fingers within the latch-up distance
     for xt in (left, right):
         draw_tap(xt, xt + TAP_WIDTH, y0 + TAP_WIDTH, y_diff + height, pmos, rails)
         box("li", xt + 0.04, y0 + 0.04, xt + TAP_WIDTH - 0.04, y0 + TAP_WIDTH + 0.1)
