@@ -42,6 +42,7 @@ signoff: layout model rtl
 layout:
 	$(PYTHON_EXE) layout/cleduty_comparator.py
 	$(PYTHON_EXE) layout/cleduty_dac.py
+	$(PYTHON_EXE) layout/cleduty_bias.py
 
 # ==============================================================================
 # Behavioural model

@@ -17,6 +17,10 @@ XBIAS biref bvrefp bvrefn bbias_ota bbias_cmp bvocm breplica_gate breplica_gate 
 XBFIX bvcm bvrefp bvrefn biref btest_en bpwm bvdd 0 bench_fixture
 VBDD bvdd 0 pwl(0 0 100u {vdd})
 
+* the loop decks' tail current copy, on this generator's tail gate line
+XBSENSE bsense bbias_cmp bvdd bvdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1 m=1
+VBSENSE bsense 0 pwl(0 0 100u {vdd - 0.5})
+
 * the comparator is the bias generator's load, held on its low branch
 XBCMP bcinp bcinn bpwm bpwmb bbias_cmp bvdd 0 cleduty_comparator
 XBDAC bpwm bpwmb bvrefp bvrefn bvcm bvcm bvdd 0 cleduty_dac
@@ -38,9 +42,9 @@ RBVGN bvcm bvgn 100
 .control
 set wr_singlescale
 set wr_vecnames
-save @m.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
+save i(VBSENSE)
 tran 10n 110u
-let i_cmp_tail = -@m.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_cmp_tail = -40*i(VBSENSE)
 wrdata startup_bias.txt i_cmp_tail
 .endc
 .end

@@ -8,11 +8,12 @@ startup_loop: whole loop after a 1 us supply ramp
 * still costs every time step. The startup_forced bench starts the same loop
 * from the replica loop's triode state.
 *
-* The current judged is that of the replica's tail XMTA in cleduty_bias, whose
-* gate the comparator's tail halves follow. The comparator's own devices are
-* renumbered once its extracted layout replaces the schematic, and the bias
-* generator stays a schematic. The column keeps the name i_cmp_tail that the
-* post script is given.
+* The current judged is that of one finger of the comparator's tail halves,
+* copied by a bench device on the tail gate line bias_cmp and scaled by the
+* halves' 40 fingers. The drawn cells renumber their devices once extracted,
+* so no device inside them can be read. The copy's drain is held 0.5 V under
+* vdd, about where the tails' own drains sit. The column keeps the name
+* i_cmp_tail that the post script is given.
 
 .include corner.spice
 
@@ -25,6 +26,10 @@ XFIX vcm vrefp vrefn iref test_en pwm vdd 0 bench_fixture
 XIN inp inn 0 bench_input_dc vin=0
 VDD vdd 0 pwl(0 0 1u {vdd})
 
+* tail current copy, one 24 um finger of a tail half
+XSENSE sense xdut.xloop.bias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 mult=1 m=1
+VSENSE sense 0 pwl(0 0 1u {vdd - 0.5})
+
 * ==============================================================================
 * Run
 * ==============================================================================
@@ -35,9 +40,9 @@ set wr_vecnames
 
 * 13 us, so that the closing stretch lies beyond the 10 us limit, at the
 * limit_cycle bench's 0.2 ns steps
-save v(pwm) @m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(pwm) i(VSENSE)
 tran 0.2n 13u
-let i_cmp_tail = -@m.xdut.xloop.xbias.xmta.msky130_fd_pr__pfet_01v8_lvt[id]
+let i_cmp_tail = -40*i(VSENSE)
 wrdata startup_loop.txt i_cmp_tail v(pwm)
 .endc
 .end

@@ -18,7 +18,8 @@ LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/
 
 #          cell                  picture                 height in pixels
 PICTURES = [("cleduty_comparator", "comparator_layout.png", 1400),
-            ("cleduty_dac",        "dac_layout.png",        800)]
+            ("cleduty_dac",        "dac_layout.png",        800),
+            ("cleduty_bias",       "bias_layout.png",       1000)]
 
 # implants and markers cover the devices, so they are hidden
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20),
