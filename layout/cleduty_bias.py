@@ -120,13 +120,13 @@ def pair_islands():
     return [b, a, bb, dict(a), dict(b)]
 
 
-# Replica tails as one island of 80 um fingers, in pairs ABBA about shared
+# Replica tails as one island of 90 um fingers, in pairs ABBA about shared
 # vdd columns. The kit's widest bin ends at 100 um a finger.
 def tail_islands():
     columns = ["vdd"]
-    for label in "ABBAABBAABBA":
+    for label in "ABBAABBA":
         columns += ["source_a" if label == "A" else "source_b", "vdd"]
-    return [island("pfet_lvt", 80.0, 0.5, "replica_gate", columns)]
+    return [island("pfet_lvt", 90.0, 0.5, "replica_gate", columns)]
 
 
 def mirror_islands():

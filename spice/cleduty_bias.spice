@@ -74,8 +74,8 @@ XRR source_a source_b vss sky130_fd_pr__res_high_po w=4.0 l=1.3 mult=1
 * replica tails, equal to the comparator's tail halves, lvt and wide for
 * headroom at ss_cold; drawn in 80 um fingers, because they carry only DC
 * and every extracted finger slows the loop
-XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=12 ad=139.2 as=150.8 pd=963.48 ps=1043.77 mult=1 m=1
-XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=960 nf=12 ad=139.2 as=150.8 pd=963.48 ps=1043.77 mult=1 m=1
+XMTA source_a replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=720 nf=8 ad=104.4 as=117.45 pd=722.32 ps=812.61 mult=1 m=1
+XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=720 nf=8 ad=104.4 as=117.45 pd=722.32 ps=812.61 mult=1 m=1
 
 * Diode on the low side at the comparator diode's W/L but four times its
 * area, because its mismatch moves both trip points. Seven diodes' worth of
