@@ -139,8 +139,8 @@ def mirror_islands():
 
 def nmos_islands():
     return [
-        island("nfet_lvt", 30.0, 0.5, "drain_a", ["vss", "amp_drain"]),        # XNG
-        island("nfet_lvt", 4.0, 0.25, "drain_b", alternate("vss", "drain_a", 7)),  # XNC
+        island("nfet_lvt", 10.0, 0.5, "drain_a", ["vss", "amp_drain"]),        # XNG
+        island("nfet_lvt", 3.6, 0.25, "drain_b", alternate("vss", "drain_a", 7)),  # XNC
         island("nfet_lvt", 11.0, 0.9, "drain_b", ["vss", "drain_b"]),            # XND
         island("nfet_lvt", 4.0, 0.5, "drain_b", ["vss", "start"]),               # XSN
         island("nfet", 1.0, 1.0, "start", ["vss", "replica_gate"]),              # XSI
@@ -152,7 +152,7 @@ def nmos_islands():
 # Resistors: name, w, l, upper head, lower head. The loop's own resistors sit
 # between the NMOS row and the replica pair, the filter beside the string.
 LOOP_RESISTORS = [
-    ("XRL", 1.0,  5.0, "amp_drain",    "loop_out"),
+    ("XRL", 1.0, 5.0, "amp_drain",    "loop_out"),
     ("XRR", 4.0,  1.3, "source_a",     "source_b"),
     ("XRO", 1.0, 10.0, "iref",         "bias_ota"),
 ]
@@ -169,7 +169,7 @@ TAPS = {"vrefp", "step_high", "vrefn", "vocm", "step_low", "vss"}
 
 #            w      l      top plate
 CAPS = {
-    "XCB":  (45.0,  45.0,  "replica_gate"),
+    "XCB":  (32.0,  32.0,  "replica_gate"),
     "XCF":  (40.0,  40.0,  "bias_cmp"),
 }
 

@@ -28,10 +28,10 @@ XSW inp inn rinp rinn vcm test_en vdd vss cleduty_testsw
 XRINP rinp vgp vss sky130_fd_pr__res_high_po w=1 l=23.7 mult=1
 XRINN rinn vgn vss sky130_fd_pr__res_high_po w=1 l=23.7 mult=1
 
-* C: 9.6 pF in four 34.6 um units, top plate on the virtual ground; with 8 kohm
+* C: 9.4 pF in four 34.2 um units, top plate on the virtual ground; with 8 kohm
 * it centres the limit cycle between its limits
-XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 mult=4 m=4
-XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=34.6 l=34.6 mult=4 m=4
+XCP vgp outn sky130_fd_pr__cap_mim_m3_1 w=34.2 l=34.2 mult=4 m=4
+XCN vgn outp sky130_fd_pr__cap_mim_m3_1 w=34.2 l=34.2 mult=4 m=4
 
 * integrator amplifier, output common mode from the bias divider
 XOTA vgp vgn drvp drvn outp outn vocm vrefp bias_ota vdd vss cleduty_ota

@@ -83,15 +83,17 @@ XMTB source_b replica_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=720 nf=8 
 * also tilts the trip down where devices are slow and hot, which narrows the
 * limit cycle's spread over the corners.
 XND drain_b drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.9 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58 mult=1 m=1
-XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=4.0 nf=1 ad=1.1 as=1.1 pd=5.05 ps=5.05 mult=7 m=7
+XNC drain_a drain_b vss vss sky130_fd_pr__nfet_01v8_lvt L=0.25 W=3.6 nf=1 ad=0.99 as=0.99 pd=4.65 ps=4.65 mult=7 m=7
 
 * ==============================================================================
 * Error amplifier
 * ==============================================================================
 
-* wide and in weak inversion, so that drain_a rests near the latch's own
-* level at the trip and XNC sees the latch's drain voltage
-XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 mult=1 m=1
+* In weak inversion, so that drain_a rests near the latch's own level at the
+* trip and XNC sees the latch's drain voltage. One narrow finger: its gate
+* is the loop's second pole, and three 10 um fingers took the drawn loop's
+* margin under 55 degrees at ss_cold.
+XNG amp_drain drain_a vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=1 m=1
 
 * 10 uA pull-up through a PMOS mirror; it slews replica_gate out of the
 * triode state within a few us, where 1 uA took tens
@@ -103,10 +105,8 @@ XPB amp_drain pbias vdd vdd sky130_fd_pr__pfet_01v8 L=4 W=20 nf=1 ad=5.8 as=5.8 
 * level above joins the two, and the stability bench puts its probe between.
 XRL amp_drain loop_out vss sky130_fd_pr__res_high_po w=1 l=5 mult=1
 
-* Dominant pole, to vdd so that a supply ramp leaves the tails off. The drawn
-* loop's wiring on drain_a and amp_drain took 5 degrees of margin at ss_cold,
-* which twice the area gives back.
-XCB replica_gate vdd sky130_fd_pr__cap_mim_m3_1 w=45 l=45 mult=1 m=1
+* dominant pole, to vdd so that a supply ramp leaves the tails off
+XCB replica_gate vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=1 m=1
 
 * ==============================================================================
 * Tail-gate filter
