@@ -25,12 +25,24 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, because the small ones fill the cores
+# that the long tail of cleduty.toml leaves idle. Each log is printed whole.
 signoff: layout model rtl
-	@status=0; \
+	@mkdir -p build/logs; \
 	for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/logs/$$name.rc; \
+	  ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	exit $$status
 

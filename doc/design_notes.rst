@@ -645,9 +645,9 @@ first design (NMOS pair, PMOS loads)           1.96%        5.02 ns at ss_hot
 =============================================  ===========  ==================
 
 Only the first design's polarity held the matching row, and it could not
-meet the delay. No sizing of the turned-over latch that was tried meets both
-the 1.9% and the delay row, because the loads' area and their length set the
-two against each other.
+meet the delay. The sizings above grew the diodes and the cross devices
+together, which grows the latch capacitance with the area. A long diode with
+short cross devices adds far less, and section 10 takes that route.
 
 9.6 CMFB sinks in the noise path
 --------------------------------
@@ -800,3 +800,161 @@ When the tails became pfet_01v8_lvt, the comparator_margin bench still probed
 them as pfet_01v8. ngspice found no such vectors and its foreach loop kept the
 previous device's values, so the tails printed the pair's margin. The probes
 now name the tails' own model, and the bench was rerun at ss_hot and ss_cold.
+
+10 Matching restored and the blocks drawn
+=========================================
+
+10.1 Long latch diodes against the pair's margin
+------------------------------------------------
+
+Latch diodes of 5.5/0.45 (2.5 um2 against 0.53 um2) with the tail halves 1.5
+times wider and vocm one unit below vrefn (0.60 V) took the hysteresis width
+sigma from 6.0% to 3.1% at tt (30 samples, schematic with the bias
+generator). The long diode is weaker than the short one at the same current,
+so it lifts the latch nodes, and the pair kept only 50.8 mV at ss_hot and the
+tails 51.4 mV at ss_cold. The replica's gates then moved to 0.45 and 0.75 V,
+centred on vocm, and the tails grew to twice the first width, which gave 59
+and 60 mV. The final tails are 1.5 times the first width again (note 10.8),
+with 62.7 mV for the pair at ss_hot and 58.5 mV for the tails at ss_cold.
+
+10.2 Replica dominates the width spread
+---------------------------------------
+
+With the long diodes, runs that switched off one group's mismatch at a time
+(a very large ``mult``) gave the comparator alone 7.1 to 7.3 mV of width
+sigma at tt against 13.7 to 14.1 mV in all. The replica's cross devices, its
+pair and its diode gave about 7.4, 7.7 and 5.7 mV, the tails, the error
+amplifier and RR under 3 mV. The replica's error moves both trip points
+together, so it reaches the width twice.
+
+10.3 Attempts on the replica
+----------------------------
+
+The attempts below were run with the 30- or 60-sample width bench at tt on
+the schematic, the margins on the project's margin deck. The current is the
+comparator's and the bias generator's supply at tt.
+
+=======================================================  ===========  =========  ===========================
+replica                                                  width sigma  current    result
+=======================================================  ===========  =========  ===========================
+three quarters of a side, diode 8.25/0.9, gates 0.35 V   2.36%        1.29 mA    trip 307 mV, over budget
+pair at L = 0.5 um, W/L kept                             2.05-2.42%   1.18 mA    tails 7.5 to 14 mV at ss_cold
+one side, diode 11/0.9, cross 3.5/0.15                   2.63%        1.15 mA    margins 59 and 60 mV
+the same, gates 0.35 V apart                             2.22%        1.42 mA    pair 16 mV at ss_hot
+the same, twice the area and current                     2.10%        1.52 mA    over the power budget
+one side, cross devices 4.375/0.25                       2.67%        1.10 mA    trip 231 mV at ss_hot
+one side, cross devices 3.6/0.25 (built)                 2.58%        1.22 mA    margins 62.7 and 58.5 mV
+=======================================================  ===========  =========  ===========================
+
+The width sigma stayed near 13 to 14 mV in absolute terms through every
+change that kept the current. Only a larger trip or a larger replica at the
+same current density moved it, and both cost current that the 3.4 mW budget
+does not hold. A longer pair tilts the trip up where it is cold, which takes
+the tails out of saturation at ss_cold. The longer cross devices tilt the
+trip down where devices are slow and hot (231 to 281 mV from ss_hot to
+ff_cold for 4.375/0.25), which narrows the limit cycle's corner spread, and
+their W sets the trip. The built replica is one comparator side with a
+four-times-area diode and cross devices at L = 0.25 um.
+
+10.4 Width-to-frequency ratio
+-----------------------------
+
+A first 30-sample loop run at ss_hot, on an earlier replica (cross devices
+3.5/0.15) in a scratch 3.6 us record measured from 2 us, gave an f0 sigma of
+2.53% against a width sigma of 2.66% at ss_hot on the schematic, and two of
+its samples had fewer than five periods in the window. With the
+comparator's and the replica's mismatch switched off the rest of the loop
+gave 0.43%. The built design in the bench's own 4 us record gave 1.64% at tt,
+1.69% at ss_hot and 1.49% at ff_cold, about 0.6 of its width sigma at tt
+(2.58%), so the scratch record's figure is not trusted: its slow samples had
+not settled.
+
+10.5 Latch diodes in the cross devices' island
+----------------------------------------------
+
+The layout script drew the diodes inside the latch island, which joins
+fingers of one W and L only. At L = 0.45 um the island split into pieces, the
+gate bars no longer met, and LVS found x and y in four pieces with a li.3
+spacing fault. The diodes are now islands of their own beside the cross
+devices, an outer island carries a neighbour's bar to its far edge, a
+diode's drain column meets its own bar, and the fourteen cross fingers take
+single-finger ABBA order.
+
+10.6 Delay with the long diodes and the tilt
+--------------------------------------------
+
+The extracted comparator gave 2.87 to 2.97 ns at ss_hot as the replica's
+cross devices changed, against 2.20 ns on the schematic. A scratch deck with
+the extraction's wiring capacitance on the schematic put 0.32 ns of the
+difference on x and y, 0.33 ns on the output stages' nodes and 0.09 ns on
+the pair sources. The delay goes about as the trip to the power -1.5 at a
+fixed replica, because the tail current grows as the square of the trip, so
+a trip tilted down at ss_hot costs delay there. Wider output stages and lvt
+buffers gained nothing on the schematic with the wiring added. The replica's
+cross devices set the trip at about 250 mV at ss_hot, where the drawn loop
+gives 2.88 ns.
+
+10.7 Tail fingers and latch-up
+------------------------------
+
+Tail halves drawn in 48 um fingers between two n-well taps failed Magic's
+LU.3 rule (p-diffusion within 15 um of an n-tap) at 42 places. The tails stay
+in 24 um fingers, and fewer of them: 30 a half at 720 um.
+
+10.8 Extraction and simulation time
+-----------------------------------
+
+With the bias generator drawn and extracted, one 4 us limit_cycle record at tt
+took 117 s against 77 s before, because every drawn finger is a device. The
+tail halves at 960 um in 40 fingers a half added 40 more devices to the
+comparator. The tails went back to 720 um (30 fingers a half, the replica's
+tails 8 fingers of 90 um), the error amplifier and the pull-up to one finger
+each.
+
+10.9 Replica loop margin once drawn
+-----------------------------------
+
+The drawn bias generator gave the replica loop 51.6 degrees at ss_cold
+against 56.6 on the schematic. Spacing drain_a and amp_drain apart and
+narrower source and drain strips recovered part of it. A dominant pole of
+twice the area gave 59.6 degrees but slowed the start to 2.6 us at ss_hot,
+and a longer loop resistor lowered the margin (43.7 degrees with twice the
+length). The second pole was the error amplifier's gate on drain_a, three
+10 um fingers. One 10 um finger gave 61.3 to 63.8 degrees with the first
+dominant pole, and raised drain_a by about 40 mV, which lowered the trip by
+2.5%. The replica's cross devices went from 4.0 to 3.6 um to restore it.
+
+10.10 OTA margins at the hot crossings
+--------------------------------------
+
+The two causes of note 9.17 were separated by printing gm5, the Miller zero
+resistor and the CMFB's lag network at each crossing. At ff_hot_low the zero
+resistor (614 ohm) was below 1/gm5 (806 ohm), a right-half-plane zero at
+156 MHz against a 49.5 MHz crossing. With low R and C the CMFB's lag zero
+rose to 1.6 MHz. The zero resistor alone at four lengths never moved the CMFB
+margin beyond 55.4 degrees, and no lag network change moved the differential
+margin. The second stage now runs at 12 units with a 1.11 kohm zero resistor
+at tt, and the lag network at 13.4 kohm and 16.3 pF puts the lag zero at
+0.73 MHz. At the crossings the two margins are at least 61.8 and 59.3
+degrees, and the OTA draws 78 uA less. A second stage at 12 units with the
+old zero resistor gave 47.4 degrees at ff_hot_low, and a zero resistor of
+6.4 um gave 47.6 degrees at ss_cold, where the crossing rose to 243 MHz.
+
+10.11 Start-up records with an idle circuit
+-------------------------------------------
+
+The start-up decks held the whole loop and the bias generator alone in one
+simulation, each idle while the other ran, and the idle circuit still cost
+every time step. Each is now a deck of its own, run one after the other by
+``measure.decks``, which cut the bench from 484 to 156 CPU seconds at tt.
+
+10.12 Loop records that end before the loop settles
+---------------------------------------------------
+
+The limit cycle settles more slowly at ss_hot than before (the startup row
+reads 2.3 us there against 1.4 us for the first turned-over design), and the
+cause was not separated. In the shortened 4 us record, which measures from 2 us, the
+periods at ss_hot were still rising by 1% at 2.4 us, and the record's figure
+came out 0.4% (dominant pole as built) to 0.6% (twice the area) below the
+loop's final frequency. The record was not lengthened, for the time of the
+run, so f0 at ss_hot reads about 0.4% low.

@@ -391,3 +391,110 @@ run that covers each finding and marks it covered or pending.
      - ``limit_cycle``, ``noise`` and ``comparator``, in which the reference
        string runs to vss and vocm and the replica's taps are resistor
        ratios. Covered.
+
+6 Review of the turned-over comparator
+======================================
+
+Findings K1 to K7 come from a review of the landed turned-over comparator,
+which took a whole continuous-integration run on a clean clone, a reading of
+the netlists, benches, contributor list and layout, and a scratch study of
+the hysteresis width under mismatch. Findings L1 to L4 come from a reading of
+the changed architecture with reruns of the margin deck and short loop
+records. No limit was eased. The runs named below are those of the whole run
+that the datasheet names, unless a design note is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - frequency_mismatch, met by the first design, missed with the
+       turned-over one: 4 of 60 samples outside 3.5 to 7 MHz, a sigma of f0
+       of 4.45% at ss_hot. The single 3.5/0.15 diode loads set the width.
+     - major
+     - Long diode loads (5.5/0.45) with short cross devices, wider tails and
+       vocm one unit below vrefn (design notes 10.1).
+     - ``limit_cycle`` with 30 samples at ss_hot and at ff_cold. Covered.
+   * - K2
+     - With the long diodes the replica dominates the width spread, because
+       its error moves both trip points.
+     - major
+     - The replica is one full comparator side with a diode of four times the
+       area and cross devices at L = 0.25 um, and the attempts are recorded
+       (design notes 10.2 and 10.3).
+     - ``limit_cycle`` with samples, ``comparator`` at every corner. Covered.
+   * - K3
+     - The corner spread of f0 leaves about 6.8% at each end of the window
+       for mismatch.
+     - minor
+     - The replica's longer cross devices tilt the trip down where devices
+       are slow and hot, which narrows the corner spread, and the delay keeps
+       its margin at ss_hot (design notes 10.3 and 10.6).
+     - ``limit_cycle`` and ``comparator`` at every corner. Covered.
+   * - K4
+     - The comparator configuration's row was held open with a reason that
+       began with 'tool:', while its bench held two blocks that were not
+       drawn.
+     - major
+     - The bias generator and the DAC are drawn by their own scripts, each
+       with a configuration of kind analog and its layout key in
+       ``signoff/cleduty.toml``. The pending row is gone.
+     - ``signoff/comparator.toml``, ``signoff/bias.toml`` and
+       ``signoff/dac.toml``. Covered.
+   * - K5
+     - ``.ci/run`` took 40 to 50 minutes on 8 cores against the
+       specification's aim of 30.
+     - major
+     - Records cut to what their figures read, start-up decks split, the
+       configurations run side by side, DC devices in fewer fingers (design
+       notes 10.8 and 10.11).
+     - ``.ci/run`` wall time on a clean clone, README section 5.
+   * - K6
+     - The noise contributor list named extracted devices.
+     - minor
+     - Each extracted group takes the names of the schematic devices on the
+       same labelled nets.
+     - ``noise`` at every corner, names in its post log. Covered.
+   * - K7
+     - The OTA's margins fell to 52.7 to 54.0 degrees at the crossings of hot
+       devices with low R and C.
+     - minor
+     - The Miller zero resistor follows 1/gm5 with a smaller second stage,
+       and the CMFB's lag zero is lower (design notes 10.10).
+     - ``make crossings``, crossings document.
+   * - L1
+     - The long diodes take the pair's margin at ss_hot from 72 to 23 mV.
+     - major
+     - Diodes, vocm's tap, the tails' width and the replica's gates were
+       sized together with the margin deck in the loop (design notes 10.1).
+     - ``signoff/margins.toml`` at ss_hot and ss_cold. Covered.
+   * - L2
+     - The replica_loop bench opened its loop with ``alter`` on a resistor
+       inside the bias generator, which extraction renames.
+     - major
+     - The loop leaves the cell at loop_out and returns at replica_gate, the
+       top level joins them, and the probe sits between them.
+     - ``replica_loop`` in ``signoff/cleduty.toml`` and
+       ``signoff/bias.toml``, extracted. Covered.
+   * - L3
+     - The loop costs 13 to 16 CPU seconds per simulated microsecond
+       extracted, and a bias generator drawn finger by finger made a record
+       2.2 times slower.
+     - major
+     - DC devices in drawn blocks take few wide fingers: the replica's tails
+       8 fingers of 90 um, the error amplifier and the pull-up one finger
+       each, the comparator's tails 30 fingers a half.
+     - CPU table in the README. Pending while the whole run exceeds 30
+       minutes.
+   * - L4
+     - A sigma of f0 of 1.9% passes all 60 samples with a probability of
+       about 0.98, and bringing the replica's share down costs about 0.24 mA.
+     - minor
+     - The replica's cross devices were made longer instead, which costs no
+       current, and the OTA gave back 78 uA.
+     - ``limit_cycle`` power at tt and frequency_mismatch. Covered.

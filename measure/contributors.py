@@ -195,7 +195,13 @@ def leaf_cells(paths):
     return cells
 
 
+# Magic names a poly resistor after its width (res_high_po_0p35), where the
+# schematic gives the width as a parameter.
+WIDTH_SUFFIX = re.compile(r"(__res_\w+_po)_\d+p\d+$")
+
+
 def parallel_key(cell, nets):
+    cell = WIDTH_SUFFIX.sub(r"\1", cell)
     # Drain and source, or a resistor's two ends, may swap between copies
     if len(nets) == 4:
         return cell, nets[1], nets[3], frozenset((nets[0], nets[2]))

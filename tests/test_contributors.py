@@ -225,6 +225,23 @@ def test_schematic_on_other_nets_keeps_extracted_names(command, run_folder):
                              "xcmp.x3"]
 
 
+def test_drawn_resistor_width_in_its_name(command, run_folder):
+    # Magic writes res_high_po_0p35 where the schematic gives w=0.35
+    columns = drawn_summary()
+    columns["onoise_r.xcmp.x4.rbody"] = np.full_like(FREQUENCY, 3.0)
+    columns["onoise_spectrum"] = np.full_like(FREQUENCY, np.sqrt(12.0 + 9.0))
+    write_raw(run_folder / "noise_devices.raw", columns)
+    extracted = EXTRACTED.replace(".ends comparator", "X4 out inn vss sky130_fd_pr__res_high_po_0p35 l=60\n.ends comparator")
+    schematic = SCHEMATIC.replace(".ends comparator", "XRF out inn vss sky130_fd_pr__res_high_po w=0.35 l=60\n.ends comparator")
+    (run_folder / "cells.spice").write_text(extracted)
+    (run_folder / "comparator.spice").write_text(schematic)
+    result = command("contributors", ["--file", "noise_devices.raw", "--netlist", "cells.spice",
+                                      "--schematic", "comparator.spice"])
+    assert result.code == 0, result.err
+    assert names(result)[:2] == ["xcmp.xrf", "xcmp.xtail"]
+    assert result.figures["contrib_1_pct"] == pytest.approx(900 / 21, abs=1e-5)
+
+
 def test_missing_schematic_fails(command, run_folder):
     write_raw(run_folder / "noise_devices.raw", drawn_summary())
     (run_folder / "cells.spice").write_text(EXTRACTED)
