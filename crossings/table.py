@@ -19,7 +19,7 @@ CAUSE = re.compile(r"(error|failed|not available|out of interval)", re.IGNORECAS
 
 def read_figures(run_folder):
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = run_folder / name
         if not path.exists():
             continue
