@@ -22,11 +22,12 @@ differential two-stage Miller OTA with continuous-time common-mode feedback,
 res_high_po resistors and MIM capacitors) through Rin. A 1-bit resistive DAC
 switched between vrefp and vrefn returns the full scale through Rdac, and a
 hysteresis comparator closes the loop. The comparator is a degenerated
-pfet_01v8_lvt pair between PMOS tail halves, driving an NMOS latch load and an
-inverter buffer. The buffer drives both ``pwm`` and the DAC, so the DAC
+pfet_01v8_lvt pair between PMOS tail halves, driving an NMOS latch load (long
+diodes for matching, short cross-coupled devices for speed) and an inverter
+buffer. The buffer drives both ``pwm`` and the DAC, so the DAC
 current edges follow the ``pwm`` edges. A bias generator fed by ``iref`` holds
 the comparator's trip point through a replica loop. The integrator's output
-common mode is 0.575 V, a tap of a reference string that runs from vrefp
+common mode is 0.60 V, a tap of a reference string that runs from vrefp
 through vrefn to vss at one unit current, so the string draws no DC current
 through the vrefn pin. A transmission-gate test switch ties
 the integrator input to ``vcm`` for production test, and a SystemVerilog

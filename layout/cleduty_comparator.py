@@ -721,8 +721,9 @@ def layout_row(name):
     # gates join them
     if gathered:
         main = max(range(len(islands)), key=lambda k: len(islands[k]["fingers"]))
+        # the main island's gates first, then any that only outer islands have
         bars = []
-        for f in islands[main]["fingers"]:
+        for f in islands[main]["fingers"] + [f for island in islands for f in island["fingers"]]:
             if f["gate"] not in bars:
                 bars.append(f["gate"])
         bridged = {net: set() for net in bars}

@@ -14,13 +14,14 @@ full scale of plus or minus 0.5 V at 0.9 V common mode.
 The loop is first order. The input drives an active-RC integrator through Rin,
 a 1-bit resistive DAC returns plus or minus the full scale through Rdac, and a
 hysteresis comparator closes the loop. The comparator is a degenerated
-pfet_01v8_lvt pair between PMOS tail halves, into an NMOS latch load. A bias
-generator holds its trip point through a replica loop, and a reference string
-from vrefp through vrefn to vss sets the integrator's output common mode at
-0.575 V, where the comparator's pair and tails keep their headroom. A test
-switch ties the integrator input to vcm for production test. The comparator
-core is drawn by a klayout.db script and every loop bench simulates its
-extracted netlist.
+pfet_01v8_lvt pair between PMOS tail halves, into an NMOS latch load with
+long diodes and short cross-coupled devices. A bias generator holds its trip
+point through a replica of one comparator side, and a reference string from
+vrefp through vrefn to vss sets the integrator's output common mode at
+0.60 V, where the comparator's pair and tails keep their headroom. A test
+switch ties the integrator input to vcm for production test. The comparator,
+the bias generator and the DAC are drawn by klayout.db scripts, and every
+loop bench simulates their extracted netlists.
 
     inp ─ sw ─┬─ Rin ─┬─────────┬── C ──┐
               │       │  ┌─────┐│       │
@@ -180,7 +181,7 @@ The other targets are listed in the table below.
 | `make controller` | runs the controller's Icarus bench and reset test |
 | `make flow` | runs the controller through the OpenROAD flow and prints its slack and violations |
 | `make plots` | draws the datasheet plots in `doc/` from the records of `make run` and a tt noise run |
-| `make crossings` | runs the crossings, outside CI (about 20 minutes on 4 cores) |
+| `make crossings` | runs the crossings, outside CI (13 minutes on 8 cores, about 25 on 4) |
 
 `doc/results.py` writes the results table of the datasheet
 (`doc/results_table.rst`) from the reports of the last `signoff run`, and
@@ -191,7 +192,7 @@ prints the table of section 1 with `--markdown`.
 | path | contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top level `cleduty` |
-| `layout/` | the comparator core's klayout.db script |
+| `layout/` | the klayout.db scripts of the comparator, the bias generator and the DAC |
 | `model/` | the Verilog-A model of the loop |
 | `rtl/` | the test-mode controller in SystemVerilog |
 | `flow/` | the controller's OpenROAD flow script, settings and constraints |
