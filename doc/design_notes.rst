@@ -958,3 +958,14 @@ periods at ss_hot were still rising by 1% at 2.4 us, and the record's figure
 came out 0.4% (dominant pole as built) to 0.6% (twice the area) below the
 loop's final frequency. The record was not lengthened, for the time of the
 run, so f0 at ss_hot reads about 0.4% low.
+
+10.13 Layout fault no longer built
+----------------------------------
+
+The planted layout fault ties a cross device's gate to its own drain. With
+the diodes in islands of their own, the patched script took the gate bars
+from the cross devices' island alone, found no bar for y and stopped with a
+KeyError, so the comparator configuration's fault check failed as an error
+in a clean-clone run. The bars now follow the gates of every island in the
+row, main island first. The unpatched core draws the same layout as before,
+and the patched copy builds and fails LVS.
