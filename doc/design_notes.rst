@@ -969,3 +969,16 @@ KeyError, so the comparator configuration's fault check failed as an error
 in a clean-clone run. The bars now follow the gates of every island in the
 row, main island first. The unpatched core draws the same layout as before,
 and the patched copy builds and fails LVS.
+
+10.14 Model fault patch on the drawn DAC
+----------------------------------------
+
+The model fault shortened both Rdac resistors in the DAC's schematic. Once the
+DAC was drawn, that netlist's junction figures and comments changed, the
+patch no longer applied, and the clean-clone run on commit 33e3c2c reported
+the fault as an error. A schematic change alone would not have reached the
+simulation either, because every bench now runs the extracted DAC. The patch
+now enters the short length in the schematic and in the layout script alike,
+and the fault rebuilds the DAC's layout. On a patched copy, signoff sim of
+model_zero extracted Rdac at 1.15 kohm (tt) and gave model frequencies of
+15.7 to 26.1 MHz.

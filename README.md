@@ -35,73 +35,86 @@ loop bench simulates their extracted netlists.
 
 The table below holds the specification's rows and the project's own as the
 benches measured them in the run of `bash .ci/run` on a clean clone of commit
-39a079a (2026-12-21, 07:17 to 07:57 UTC, 40 minutes on 8 cores). The
-comparator is its extracted layout (C only) and every other block its
-schematic, simulated in ngspice at the corners named. The table is written by
-`doc/results.py` from that run's reports, and the datasheet
-(`doc/datasheet.rst`) holds the same table.
+33e3c2c (2026-12-21, 15:04 to 15:44 UTC, 40 minutes on 8 cores). The
+comparator, the bias generator and the DAC are their extracted layouts (C
+only) and the OTA and the test switch their schematics, simulated in ngspice
+at the corners named. The table is written by `doc/results.py` from that
+run's reports, and the datasheet (`doc/datasheet.rst`) holds the same table.
 
 | row | limit | figure | corners of the extremes | simulated on | status |
 |---|---|---|---|---|---|
-| limit_cycle_frequency (cleduty) | 3.5 to 7 MHz | 3.745 to 6.568 MHz (4.957 at tt) | ss_hot; ff_cold | transistors, comparator extracted | met |
-| duty_nonlinearity (cleduty) | at most 0.5 % FS | 0.01266 to 0.1133 % FS (0.01839 at tt) | ff_cold; ss_cold | transistors, comparator extracted | met |
-| input_noise (cleduty) | at most 45 uVrms | 21.8 to 36.74 uVrms (28.16 at tt) | ff_cold; ss_hot | .noise estimate, schematic, comparator extracted | met |
-| input_offset (cleduty) | at most 12 mV (3sigma) | -7.957 to 5.982 mV | tt, 3sigma of 30 samples | transistors, comparator extracted, 30 samples | met |
-| power (cleduty) | at most 3.6 mW | 3.11 mW | tt | transistors, comparator extracted | met |
-| transfer_typical (cleduty) | at most 1 % FS rms | 0.2661 % FS rms | tt | transistors, comparator extracted | met |
-| transfer_corners (cleduty) | at most 2 % FS | 0.0521 to 0.3416 % FS (0.1623 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
-| startup (cleduty) | at most 10 us | 0.7799 to 1.396 us (1.105 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
-| comparator_delay (cleduty) | at most 3 ns | 1.006 to 2.736 ns (1.675 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | met |
-| ota_phase_margin (cleduty) | at least 55 deg | 64.74 to 96.25 deg (70.93 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
-| cmfb_phase_margin (cleduty) | at least 55 deg | 60.48 to 69.88 deg (62.2 at tt) | ff_cold; ss_cold | OTA schematic, comparator extracted as its load | met |
-| model_agreement (cleduty) | at most 5 % | 0.685 to 1.612 % (1.24 at tt) | ss_cold; ff_cold | model against transistors, comparator extracted | met |
-| sndr (cleduty) | at least 60 dB | 81.16 dB | tt | model, parameters from block runs | printed |
-| testmode (cleduty) | at most 2 counts | 0 counts | all 4 | transistors, comparator extracted, controller RTL | met |
+| limit_cycle_frequency (cleduty) | 3.5 to 7 MHz | 3.954 to 6.047 MHz (4.981 at tt) | ss_hot; ff_cold | transistors, drawn blocks extracted | met |
+| duty_nonlinearity (cleduty) | at most 0.5 % FS | 0.008465 to 0.1381 % FS (0.008465 at tt) | tt; ff_cold | transistors, drawn blocks extracted | met |
+| input_noise (cleduty) | at most 45 uVrms | 21.87 to 37.12 uVrms (27.62 at tt) | ff_cold; ss_hot | .noise estimate, drawn blocks extracted | met |
+| input_offset (cleduty) | at most 12 mV (3sigma) | -7.829 to 6.146 mV | tt, 3sigma of 30 samples | transistors, drawn blocks extracted, 30 samples | met |
+| power (cleduty) | at most 3.6 mW | 3.192 mW | tt | transistors, drawn blocks extracted | met |
+| transfer_typical (cleduty) | at most 1 % FS rms | 0.2569 % FS rms | tt | transistors, drawn blocks extracted | met |
+| transfer_corners (cleduty) | at most 2 % FS | 0.1207 to 0.3207 % FS (0.1207 at tt) | tt; ff_cold | transistors, drawn blocks extracted | met |
+| startup (cleduty) | at most 10 us | 1.545 to 2.318 us (1.904 at tt) | ff_cold; ss_hot | transistors, drawn blocks extracted | met |
+| comparator_delay (cleduty) | at most 3 ns | 1.258 to 2.877 ns (1.913 at tt) | ff_cold; ss_hot | comparator, bias generator and DAC extracted | met |
+| ota_phase_margin (cleduty) | at least 55 deg | 69.9 to 91.35 deg (84.41 at tt) | ss_cold; ss_hot | OTA schematic, drawn blocks extracted as its loads | met |
+| cmfb_phase_margin (cleduty) | at least 55 deg | 63.67 to 75.31 deg (66.77 at tt) | ff_cold; ss_cold | OTA schematic, drawn blocks extracted as its loads | met |
+| model_agreement (cleduty) | at most 5 % | 0.8366 to 2.026 % (1.816 at tt) | ss_cold; ff_cold | model against transistors, drawn blocks extracted | met |
+| sndr (cleduty) | at least 60 dB | 81.84 dB | tt | model, parameters from block runs | printed |
+| testmode (cleduty) | at most 2 counts | 0 counts | all 4 | transistors, drawn blocks extracted, controller RTL | met |
 | controller_bench (cleduty) | at most 0 | 0 | tt | controller RTL in Icarus | met |
 | controller_reset (cleduty) | at most 0 | 0 | tt | controller RTL in Icarus | met |
 | flow_setup_slack (cleduty) | at least 0 ns | 4.391 ns | tt | controller routed by OpenROAD, sky130hd | met |
 | flow_hold_slack (cleduty) | at least 0 ns | 0.1099 ns | tt | controller routed by OpenROAD, sky130hd | met |
 | flow_violations (cleduty) | at most 0 | 0 | tt | controller routed by OpenROAD, sky130hd | met |
-| replica_phase_margin (cleduty) | at least 55 deg | 60.27 to 74.43 deg (70.96 at tt) | ss_cold; ff_cold | bias schematic, comparator extracted as its load | met |
-| frequency_mismatch (cleduty) | 3.5 to 7 MHz | 3.446 to 7.191 MHz | ss_hot sample 15; ff_cold sample 28 | transistors, comparator extracted, 30 samples a corner | missed |
-| input_noise_range (cleduty) | at most 45 uVrms | 23.92 to 41.7 uVrms (31.59 at tt) | ff_cold; ss_hot | .noise estimate, schematic, comparator extracted | met |
-| startup_forced (cleduty) | at most 10 us | 2.412 to 3.064 us (2.63 at tt) | ff_cold; ss_hot | transistors, comparator extracted | met |
-| model_frequency (cleduty) | 3.33 to 7.35 MHz | 3.787 to 6.662 MHz (5.019 at tt) | ss_hot; ff_cold | model, parameters from block runs | met |
-| testmode_duty (cleduty) | at most 1 % | 0.02375 to 0.06233 % (0.04415 at tt) | ff_cold; ss_hot | transistors, comparator extracted, controller RTL | met |
-| testmode_period_count (cleduty) | 8 to 18 counts | 10 to 17 counts (13 at tt) | ss_hot; ff_cold | transistors, comparator extracted, controller RTL | met |
-| testmode_high_count (cleduty) | at least 0 counts | 14.92 to 19.76 counts (14.92 at tt) | tt; ff_cold | transistors, comparator extracted, controller RTL | met |
-| comparator_delay (comparator) | at most 3 ns | 1.106 to 2.736 ns (1.764 at tt) | ff_cold; ss_hot | comparator extracted, bias schematic | held open by signoff |
-| comparator_margin (margins) | at least 50 mV | 71.94 to 80.86 mV | ss_hot; ss_cold | comparator schematic | met |
+| replica_phase_margin (cleduty) | at least 55 deg | 62.68 to 64.92 deg (64.36 at tt) | ss_cold; ff_cold | bias generator extracted, comparator extracted as its load | met |
+| frequency_mismatch (cleduty) | 3.5 to 7 MHz | 3.845 to 6.228 MHz | ss_hot sample 29; ff_cold sample 10 | transistors, drawn blocks extracted, 30 samples a corner | met |
+| input_noise_range (cleduty) | at most 45 uVrms | 23.92 to 42.02 uVrms (30.68 at tt) | ff_cold; ss_hot | .noise estimate, drawn blocks extracted | met |
+| startup_forced (cleduty) | at most 10 us | 4.419 to 5.1 us (4.825 at tt) | ss_cold; ss_hot | transistors, drawn blocks extracted | met |
+| model_frequency (cleduty) | 3.33 to 7.35 MHz | 4.026 to 6.148 MHz (5.062 at tt) | ss_hot; ff_cold | model, parameters from block runs | met |
+| testmode_duty (cleduty) | at most 1 % | 0.02803 to 0.06591 % (0.04551 at tt) | ff_cold; ss_hot | transistors, drawn blocks extracted, controller RTL | met |
+| testmode_period_count (cleduty) | 8 to 18 counts | 10 to 15 counts (13 at tt) | ss_hot; ff_cold | transistors, drawn blocks extracted, controller RTL | met |
+| testmode_high_count (cleduty) | at least 0 counts | 15.4 to 17.82 counts (15.92 at tt) | ss_hot; ss_cold | transistors, drawn blocks extracted, controller RTL | met |
+| comparator_delay (comparator) | at most 3 ns | 1.306 to 2.807 ns (1.856 at tt) | ff_cold; ss_hot | comparator, bias generator and DAC extracted | met |
+| replica_phase_margin (bias) | at least 55 deg | 62.68 to 64.92 deg (64.36 at tt) | ss_cold; ff_cold | bias generator extracted, comparator extracted as its load | met |
+| dac_switch_resistance (dac) | at most 0.5 kohm | 0.1873 to 0.2958 kohm (0.2364 at tt) | ff_cold; ss_hot | DAC extracted | met |
+| comparator_margin (margins) | at least 50 mV | 58.52 to 62.66 mV | ss_cold; ss_hot | comparator and bias generator schematics | met |
 
-The comparator trips at 269 to 289 mV (278 mV at tt) and draws 586 uA at tt,
-and the bias generator with its replica 417 uA. At ss_hot the latch takes
-1.94 ns of the 2.74 ns delay, the current-comparing stage 0.44 ns and the
-buffers 0.35 ns. A trip puts 6.0 to 11.6 mV of kickback on the integrator
-outputs through their 500 ohm sources. The pair keeps 72 mV over Vdsat at
-ss_hot and the tail halves 81 mV at ss_cold while the input approaches a trip.
+Every row is met. That run still failed, because the model fault's patch no
+longer applied to the DAC netlist that the drawn DAC had changed (design
+notes 10.14). The patch now enters the short Rdac in the schematic and in the
+layout script alike and rebuilds the DAC's layout. On a patched copy,
+`signoff sim` of model_zero gave 15.7 to 26.1 MHz, outside model_frequency's
+3.33 to 7.35 MHz. The circuits and benches are those of 33e3c2c.
 
-Two rows are not signed off. frequency_mismatch misses with 4 of its 60
-samples outside 3.5 to 7 MHz, because the mismatch of the short latch loads
-that the delay row needs spreads f0 by 4.6% (sigma) against the 1.9% budget
-(design notes 9.5). comparator_delay in `signoff/comparator.toml` is met by
-its figure, 2.74 ns at ss_hot, but signoff holds the row open because the
-bench's bias generator and DAC have no layout. Both stand in
-`signoff/pending`. The crossings of the specification's ranges, run once
-outside CI on the same commit, keep the limit cycle inside 3.5 to 7 MHz and
-the replica loop in its one state, but the OTA's two margins fall to 52.7 to
-54.0 deg where hot devices meet low R and C, and that item is pending too.
+The comparator trips at 249 to 305 mV (272 mV at tt) and draws 579 uA at tt,
+and the bias generator with its replica 534 uA. The trip falls where devices
+are slow and hot, which narrows the corner spread of the limit cycle. At
+ss_hot the latch takes 2.09 ns of the 2.88 ns delay, the current-comparing
+stage 0.44 ns and the buffers 0.35 ns. A trip puts 5.3 to 10.0 mV of
+kickback on the integrator outputs through their 500 ohm sources. The pair
+keeps 62.7 mV over Vdsat at ss_hot and the tail halves 58.5 mV at ss_cold
+while the input approaches a trip.
+
+The sigma of f0 from mismatch is 1.64% at tt, 1.69% at ss_hot and 1.49% at
+ff_cold (30 samples each), inside the 1.9% that the frequency_mismatch row
+needs. The latch diodes are long (5.5/0.45) and the cross devices short, and
+the replica is one full comparator side with a diode of four times the area
+and cross devices at L = 0.25 um, because its error moves both trip points
+(design notes 10.1 to 10.4).
+
+The crossings of the specification's ranges, run outside CI on commit
+218a473 with the same circuits, meet every row: the limit cycle runs at 3.74
+to 6.18 MHz, the OTA keeps 61.8 degrees of differential and 59.3 degrees of
+common-mode margin, and the replica loop has one state
+(`doc/crossings.rst`).
 
 The Verilog-A model takes every parameter from block runs at its corner (at
-tt: Rin 8.14 kohm, Rdac 8.08 kohm, C 9.38 pF, OTA 103 dB and 69.5 MHz, trips
-at plus and minus 277.9 mV, delays of 1.79 and 1.81 ns). Its frequency agrees
-with the transistor loop within 1.61% at -0.3, 0 and 0.3 V at every corner,
-and on a 100 kHz tone at -6 dBFS it gives 81.2 dB of SNDR over 500 kHz, which
+tt: Rin 8.14 kohm, Rdac 8.08 kohm, C 9.44 pF, OTA 105 dB and 69.3 MHz, trips
+at plus and minus 273.0 mV, delays of 1.90 and 1.94 ns). Its frequency agrees
+with the transistor loop within 2.03% at -0.3, 0 and 0.3 V at every corner,
+and on a 100 kHz tone at -6 dBFS it gives 81.8 dB of SNDR over 500 kHz, which
 the stretch row only prints.
 
 In the testmode bench the controller runs in Icarus inside ngspice with a
 256-cycle window, while the source stays at +0.3 V and the test switch shorts
 the input. Its registers equal the counts of the sampled pwm edges at every
-corner, period_count reads 10 to 17 and the duty lies within 0.07% of 50%.
+corner, period_count reads 10 to 15 and the duty lies within 0.07% of 50%.
 The controller's bench and its reset test pass with no failure and no unknown
 output. The OpenROAD flow routed the controller at 100 MHz with 4.39 ns of
 setup slack and 0.110 ns of hold slack over the slow and fast corners with a
@@ -109,46 +122,52 @@ setup slack and 0.110 ns of hold slack over the slow and fast corners with a
 1.62 V and 125 C or at 1.98 V, so the flow times the nearest, ss_100C_1v60
 and ff_n40C_1v95.
 
-The four planted faults are caught in the same run: the OTA's Miller
-capacitors on the wrong node (ota_phase_margin), Rdac drawn a tenth of its
-length (model_frequency), high_count taken before the synchroniser
-(controller_bench), and a cross-coupled gate tied to its own drain in the
-comparator's layout (LVS).
+Of the four planted faults, three were caught in that run: the OTA's Miller
+capacitors on the wrong node (ota_phase_margin), high_count taken before the
+synchroniser (controller_bench), and a cross-coupled gate tied to its own
+drain in the comparator's layout (LVS). The fourth, Rdac entered a tenth of
+its length (model_frequency), is the one whose patch is described above.
 
 Noise is an estimate from .noise, because ngspice has no periodic noise
 analysis. The comparator is driven differentially, and its trip-level noise,
 with the integrator's above the limit-cycle frequency, is folded at twice
 3.5 MHz for input_noise and at twice 2.24 MHz (the lowest frequency at plus or
 minus 0.3 V) for input_noise_range, then shaped by the integrator's inverse
-gain. At ss_hot the integrator gives 24.3 uV and the comparator 27.5 and
-33.9 uV. The bench prints the comparator's largest contributors: at ss_hot the
-latch's holding-side diode gives 56% of the trip-level noise power, one side
-of the input pair 14%, the cross devices on the other side 12%, a tail half
-4% and the tail-gate filter resistor 3%.
+gain. At ss_hot the integrator gives 24.3 uV and the comparator 28.0 and
+34.3 uV. The bench names the comparator's and the bias generator's largest
+contributors by their schematic instances: at ss_hot the latch's diode XM3
+gives 50% of the trip-level noise power, one side of the input pair 16%, the
+cross devices XM6 10%, the tail-gate filter resistor XRF 6% and a tail half
+5%.
 
-The drawn comparator passes the kit's DRC in KLayout and in Magic and matches
-its schematic in netgen (`signoff/comparator.toml`, same run). Its layout is
-drawn by `layout/cleduty_comparator.py`, and `doc/comparator_layout.png` is
-drawn from that GDS by `doc/layout_plot.py`. The other curves in `doc/` are
-drawn by `doc/plots.py` from the tt records of the same run.
+The drawn blocks pass the kit's DRC in KLayout and in Magic and match their
+schematics in netgen (`signoff/comparator.toml`, `signoff/bias.toml` and
+`signoff/dac.toml`, same run, each SIGNOFF PASS). Their layouts are drawn by
+the scripts in `layout/`, and `doc/comparator_layout.png`,
+`doc/bias_layout.png` and `doc/dac_layout.png` are drawn from those GDS files
+by `doc/layout_plot.py`. The other curves in `doc/` are drawn by
+`doc/plots.py` from the tt records of the same run.
 
-Every row and item that is not met stands in `signoff/pending`, which CI
-prints. The crossings are run outside CI (`make crossings`), and
-`doc/crossings.rst` records every figure and failure of that run.
+The whole run took 40 minutes on 8 cores against the specification's aim of
+30, and that item stands in `signoff/pending`, which CI prints. The crossings
+are run outside CI (`make crossings`), and `doc/crossings.rst` records every
+figure of that run.
 
 ## 2 Sign-off
 
 The project needs the machine's `signoff` command, which judges every row at
 every corner of each configuration in `signoff/`. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. In the run of section 1
-`signoff/cleduty.toml` and `signoff/comparator.toml` end SIGNOFF OPEN, with
-what fails all on the pending list, and `signoff/margins.toml` ends SIGNOFF
+`signoff/cleduty.toml` ended SIGNOFF FAIL on the model fault's patch alone,
+with all its 26 rows met, and the other four configurations ended SIGNOFF
 PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/cleduty.toml` | models | every locked row, the project rows replica_phase_margin, frequency_mismatch, input_noise_range, startup_forced, model_frequency and the three testmode rows, and the OTA, model and logic faults |
-| `signoff/comparator.toml` | analog | the drawn comparator's DRC, LVS, extraction and delay, and the layout fault |
+| `signoff/comparator.toml` | analog | the drawn comparator's DRC, LVS, extraction and delay on a bench of drawn blocks, and the layout fault |
+| `signoff/bias.toml` | analog | the drawn bias generator's DRC, LVS, extraction and replica loop margin, with the drawn comparator as its load |
+| `signoff/dac.toml` | analog | the drawn DAC's DRC, LVS, extraction and switch resistance |
 | `signoff/margins.toml` | models | the comparator's saturation margins on its schematic, whose device probes the extracted netlist does not keep |
 
 Other tools used: ngspice 45 with its d_cosim code model and Icarus Verilog
