@@ -95,28 +95,27 @@ and C high).
 
 The table below gives every row of the specification and the project's own
 rows, as ``signoff run`` measured them in the run of ``bash .ci/run`` on a
-clean clone of commit 39a079a (2026-12-21, 07:17 to 07:57 UTC). The
-comparator is simulated as its extracted layout (capacitance only) in every
-loop bench, every other block as its schematic, all in ngspice at the corners
-named. Where a row spans corners, the figure gives its least and greatest
+clean clone of commit 33e3c2c (2026-12-21, 15:04 to 15:44 UTC). The
+comparator, the bias generator and the DAC are simulated as their extracted
+layouts (capacitance only) in every bench, the OTA and the test switch as
+their schematics, all in ngspice at the corners named. Where a row spans corners, the figure gives its least and greatest
 values and the corners where they occur. The table is written by
 ``doc/results.py`` from that run's reports.
 
 .. include:: results_table.rst
 
-Two rows are not signed off. frequency_mismatch misses with 4 of its 60
-samples outside 3.5 to 7 MHz (3.45 MHz at ss_hot and 7.19 MHz at ff_cold at
-the extremes), because the mismatch of the short latch loads that the delay
-needs spreads f0 by 4.6% (sigma) at tt. The comparator_delay row of the
-comparator alone is met by its figure, but signoff holds it open because the
-bias generator and DAC of its bench are not drawn.
+Every row is met. The mismatch samples spread f0 by 1.64% (sigma) at tt,
+1.69% at ss_hot and 1.49% at ff_cold. That run's planted model fault did not
+run, because its patch no longer applied to the DAC's netlist, and the patch
+was rewritten after it (section 1 of the README).
 
 5 Typical characteristics
 =========================
 
 The curves below are drawn by ``doc/plots.py`` from the tt records of the run
-named in section 4, with the comparator extracted, and the layout by
-``doc/layout_plot.py`` from the GDS of ``layout/cleduty_comparator.py``.
+named in section 4, with the drawn blocks extracted, and the layouts by
+``doc/layout_plot.py`` from the GDS files that the scripts in ``layout/``
+write.
 ``make plots`` draws them again from ``signoff sim`` runs at tt.
 
 .. figure:: transfer_tt.png
@@ -141,6 +140,17 @@ named in section 4, with the comparator extracted, and the layout by
 .. figure:: comparator_layout.png
 
    Comparator core as drawn by ``layout/cleduty_comparator.py``.
+
+.. figure:: bias_layout.png
+
+   Bias generator as drawn by ``layout/cleduty_bias.py``: the reference
+   string at the bottom, the two MIM capacitors beside it, the replica's tails
+   at the top.
+
+.. figure:: dac_layout.png
+
+   DAC as drawn by ``layout/cleduty_dac.py``, its two sides mirrored about
+   the centre line.
 
 6 Test mode
 ===========
@@ -263,20 +273,20 @@ Rin with its series test gate (r_in)        8.14 kohm     switch and resistor .o
 Rdac (r_dac)                                8.08 kohm     DAC .op
 DAC switch node on vrefp, vrefn             1.142, 0.654  DAC .op under load
                                             V
-integrating capacitor (c_int)               9.38 pF       MIM .ac at 1 MHz
+integrating capacitor (c_int)               9.44 pF       MIM .ac at 1 MHz
 other virtual-ground capacitance (c_vg)     0.62 pF       held integrator .ac
-OTA DC gain (a0)                            103.0 dB      held integrator .ac
-OTA gain-bandwidth with its loads (gbw)     69.5 MHz      held integrator .ac
-output common mode (vocm)                   0.576 V       held integrator .op
-comparator trip points (trip_hi, trip_lo)   +277.9,       slow ramps, vocm common
-                                            -277.8 mV     mode
-delay to the DAC switch nodes, rise, fall   1.79, 1.81    ramps at the loop's
-                                            ns            slope (6.1 mV/ns)
+OTA DC gain (a0)                            105.5 dB      held integrator .ac
+OTA gain-bandwidth with its loads (gbw)     69.3 MHz      held integrator .ac
+output common mode (vocm)                   0.601 V       held integrator .op
+comparator trip points (trip_hi, trip_lo)   +273.0,       slow ramps, vocm common
+                                            -273.0 mV     mode
+delay to the DAC switch nodes, rise, fall   1.90, 1.94    ramps at the loop's
+                                            ns            slope (6.0 mV/ns)
 ==========================================  ============  =======================
 
-The model's own zero-input frequency is 3.79 (ss_hot) to 6.66 MHz (ff_cold),
-5.02 MHz at tt, and it agrees with the transistor loop within 1.61% at every
-corner. On a 100 kHz tone at -6 dBFS it gives 81.2 dB of SNDR over 500 kHz at
+The model's own zero-input frequency is 4.03 (ss_hot) to 6.15 MHz (ff_cold),
+5.06 MHz at tt, and it agrees with the transistor loop within 2.03% at every
+corner. On a 100 kHz tone at -6 dBFS it gives 81.8 dB of SNDR over 500 kHz at
 tt, taken from the exact edge times of 100 us of record with a
 Blackman-Harris window.
 

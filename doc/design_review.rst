@@ -218,7 +218,8 @@ pending stands in ``signoff/pending``.
        see a switch that does not short, a leak or a dead loop.
      - major
      - The bench checks both registers against the pass window and the duty
-       from exact pwm edges, and raises start 4 us after the supply ramp.
+       from exact pwm edges, and raises start 2.2 us after the supply ramp,
+       so that the count begins 256 cycles later on a settled loop.
      - ``testmode`` (testmode_duty, testmode_period_count,
        testmode_high_count)
    * - G2

@@ -67,7 +67,7 @@ def limit_cycle():
                  linewidth=1)
     axes[1].set_ylabel("DAC p side (V)")
     axes[1].set_xlabel("time (us)")
-    save(figure, "Zero-input limit cycle, tt, comparator extracted", "limit_cycle_tt.png")
+    save(figure, "Zero-input limit cycle, tt, drawn blocks extracted", "limit_cycle_tt.png")
 
 
 # ==============================================================================
@@ -84,7 +84,7 @@ def transfer():
     axes[1].plot(level, error, "o-", color="tab:red")
     axes[1].set_ylabel("error (% FS)")
     axes[1].set_xlabel("differential input (V)")
-    save(figure, "Duty against DC input, tt, comparator extracted", "transfer_tt.png")
+    save(figure, "Duty against DC input, tt, drawn blocks extracted", "transfer_tt.png")
 
 
 # ==============================================================================
@@ -103,7 +103,7 @@ def frequency():
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("frequency (MHz)")
     axes.legend(frameon=False)
-    save(figure, "Limit-cycle frequency against DC input, tt, comparator extracted", "frequency_tt.png")
+    save(figure, "Limit-cycle frequency against DC input, tt, drawn blocks extracted", "frequency_tt.png")
 
 
 # ==============================================================================

@@ -186,8 +186,8 @@ frequency, power and offset at zero input and its duty at five DC inputs:
 
     python3 -m pip install -r requirements.txt && make run
 
-The tests (pytest, then `signoff run` on each configuration in `signoff/`)
-are run by
+The tests (pytest, then `signoff run` on each configuration in `signoff/`,
+side by side) are run by
 
     bash .ci/run
 
@@ -224,42 +224,43 @@ prints the table of section 1 with `--markdown`.
 
 ## 5 Simulation time
 
-The plan keeps the whole of `.ci/run` under 20 minutes of wall time on 8
-cores, and the specification aims CI at 30 minutes. The run of section 1 took
-40 minutes, so the plan's figure is missed and stands in `signoff/pending`.
-The table below gives each bench's CPU time in that run.
+The specification aims CI at 30 minutes on 8 cores. The run of section 1 took
+40 minutes, so the aim is missed and stands in `signoff/pending`. The table
+below gives each bench's CPU time in that run.
 
 | bench | configuration | runs | simulated time per run | CPU minutes |
 |---|---|---|---|---|
-| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 6 us | 119.0 |
-| startup | cleduty | 4 corners | 13 us of loop, 110 us of bias | 29.8 |
-| startup_forced | cleduty | 4 corners | 13 us of loop from the forced state, 110 us of bias | 29.5 |
-| linearity | cleduty | 4 corners, 5 inputs | 7 us | 23.3 |
-| testmode | cleduty | 4 corners | 9.45 us of loop with the controller | 20.3 |
-| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 7 us of loop and of model at each input | 15.0 |
-| tone | cleduty | tt | 20 us | 6.6 |
-| comparator | cleduty | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 5.8 |
-| comparator | comparator | 4 corners | as above | 4.3 |
-| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 4.1 |
-| noise | cleduty | 4 corners | .noise, a contributor run and a 4 us ramp | 2.0 |
-| model_zero | cleduty | 4 corners | block runs and the model | 1.4 |
-| model_tone | cleduty | tt | block runs and 102 us of model | 0.8 |
+| limit_cycle | cleduty | 4 corners, 30 samples at tt, ss_hot and ff_cold | 4 us | 137.0 |
+| linearity | cleduty | 4 corners, 5 inputs | 5 us | 30.2 |
+| testmode | cleduty | 4 corners | 7.45 us of loop with the controller | 25.7 |
+| model_agreement | cleduty | 4 corners, 3 inputs | block runs, then 5 us of loop and of model at each input | 22.7 |
+| startup | cleduty | 4 corners | 13 us of loop, then 110 us of bias alone | 22.1 |
+| startup_forced | cleduty | 4 corners | 13 us of loop from the forced state, then 110 us of bias alone | 17.9 |
+| comparator | comparator | 4 corners | 8 us of ramps, then 1.2 us at 20 ps steps | 14.5 |
+| tone | cleduty | tt | 18 us | 11.3 |
+| comparator | cleduty | 4 corners | as above | 10.3 |
+| noise | cleduty | 4 corners | .noise, a contributor run and a 4 us ramp | 5.3 |
+| flow | cleduty | once | OpenROAD flow on 2 cores (wall time) | 3.5 |
+| model_zero | cleduty | 4 corners | block runs and the model | 1.8 |
+| model_tone | cleduty | tt | block runs and 102 us of model | 0.9 |
+| replica_loop | bias | 4 corners | .ac | 0.7 |
+| dac | dac | 4 corners | DC switch resistance and edges | 0.5 |
+| ota_loop | cleduty | 4 corners | .ac | 0.3 |
 | replica_loop | cleduty | 4 corners | .ac | 0.3 |
-| ota_loop | cleduty | 4 corners | .ac | 0.2 |
+| comparator_margin | margins | ss_hot, ss_cold | 8 us | 0.2 |
 | controller | cleduty | once | Icarus | 0.1 |
-| comparator_margin | margins | ss_hot, ss_cold | 8 us | 0.1 |
-| total | | | | 262.6 |
+| total | | | | 305.4 |
 
-Each figure is the span of one run from its command file to its log, summed
-over the runs, with one ngspice thread a run. `signoff run` on
-`signoff/cleduty.toml` took 36 minutes of it and its pytest tests one minute.
-A whole-loop record of the turned-over design costs several times the first
-design's. Its extracted comparator holds 101 devices, and a limit_cycle record
-took 118 s on an earlier drawing of 141 devices against 55 s on the schematic
-(design notes 9.14). The 94
-limit_cycle records, most of them the mismatch samples, are nearly half of the
-total. The limit_cycle, testmode, startup and linearity benches take 0.2 ns
-steps (design notes 8.3 and 9.15). DRC, LVS and extraction of the comparator
-take under 10 seconds. The four planted faults rerun only their checks
-(ota_loop and model_zero at every corner, the controller bench, and the
-comparator's LVS), in under a minute.
+Each figure is the span of one run from its first file to its last, summed
+over the runs, with one ngspice thread a run and the 8 cores shared by every
+run, so a run waiting for a core counts too. The five configurations run side
+by side after the pytest tests, which took one minute. A whole-loop record
+costs about 18 CPU seconds per simulated microsecond, because every drawn
+finger of the comparator (121 devices extracted), the bias generator (56) and
+the DAC (20) is a device of its own (design notes 10.8). The 94 limit_cycle
+records, most of them the mismatch samples, are 45% of the total. The
+limit_cycle, testmode, startup and linearity benches take 0.2 ns steps
+(design notes 8.3 and 9.15). DRC, LVS and extraction of each drawn block take
+under 30 seconds. The four planted faults rerun only their checks (ota_loop
+and model_zero at every corner, the controller bench, and the comparator's
+LVS).
