@@ -982,3 +982,30 @@ now enters the short length in the schematic and in the layout script alike,
 and the fault rebuilds the DAC's layout. On a patched copy, signoff sim of
 model_zero extracted Rdac at 1.15 kohm (tt) and gave model frequencies of
 15.7 to 26.1 MHz.
+
+10.15 First checks of the drawn bias generator and DAC
+------------------------------------------------------
+
+The DAC's first LVS failed on its estimated wire capacitors, which are ideal
+elements; they left the schematic once the DAC was drawn. The bias
+generator's first DRC found side-tap contacts overlapping the bottom rail's
+contacts, the 0.08 um li and met1 gap that moving them left, and 0.29 um
+source and drain strips beside 0.15 um gates, which now keep 0.48 um. Its
+first drawing gave the replica loop 50.9 degrees at tt, from 4 to 12 fF of
+coupling between the long drain_a and amp_drain wires, and rows rearranged
+to space them apart gave 55.8 degrees before the error amplifier's change of
+note 10.9. The replica pair keeps 4 um fingers, because 8 um fingers moved
+the comparator's trip from 259 to 271 mV at tt through the model bins.
+
+10.16 Record lengths
+--------------------
+
+A 3 us limit_cycle record measured from 1.5 us moved the offset at tt by
+0.29 mV against the 6 us record, because the offset still drifts by about
+0.1 mV a microsecond in the first microseconds, so the records are 4 us
+measured from 2 us. Linearity windows under 3 us held fewer than five
+periods at plus or minus 0.3 V at ss_hot and failed there, so those records
+are 5 us measured from 2 us. A start-up deck that chose its circuit with
+``.if`` blocks stopped ngspice at tt, where the corner's resistor parameters
+leave some unused resistor models of the kit undefined, and the decks were
+split into files of their own instead (note 10.11).
