@@ -107,7 +107,8 @@ values and the corners where they occur. The table is written by
 Every row is met. The mismatch samples spread f0 by 1.64% (sigma) at tt,
 1.69% at ss_hot and 1.49% at ff_cold. That run's planted model fault did not
 run, because its patch no longer applied to the DAC's netlist, and the patch
-was rewritten after it (section 1 of the README).
+was rewritten after it (section 1 of the README). A second clean-clone run
+on commit ce1ce6e caught all four faults and gave the same figures.
 
 5 Typical characteristics
 =========================

@@ -80,7 +80,11 @@ longer applied to the DAC netlist that the drawn DAC had changed (design
 notes 10.14). The patch now enters the short Rdac in the schematic and in the
 layout script alike and rebuilds the DAC's layout. On a patched copy,
 `signoff sim` of model_zero gave 15.7 to 26.1 MHz, outside model_frequency's
-3.33 to 7.35 MHz. The circuits and benches are those of 33e3c2c.
+3.33 to 7.35 MHz. The circuits and benches are those of 33e3c2c. A second
+clean-clone run on commit ce1ce6e, which holds the rewritten patch and no
+other change to a circuit or bench, passed (15:57 to 16:44 UTC, 48
+minutes on 8 cores): every configuration ended SIGNOFF PASS, all four faults
+were caught, and every figure above was the same.
 
 The comparator trips at 249 to 305 mV (272 mV at tt) and draws 579 uA at tt,
 and the bias generator with its replica 534 uA. The trip falls where devices
@@ -160,7 +164,7 @@ every corner of each configuration in `signoff/`. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. In the run of section 1
 `signoff/cleduty.toml` ended SIGNOFF FAIL on the model fault's patch alone,
 with all its 26 rows met, and the other four configurations ended SIGNOFF
-PASS.
+PASS. In the second run every configuration ended SIGNOFF PASS.
 
 | configuration | kind | what it judges |
 |---|---|---|
