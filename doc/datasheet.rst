@@ -81,6 +81,7 @@ differential input, full scale         -0.5 to 0.5    V
 differential input, characterised      -0.3 to 0.3    V
 vrefp, vrefn                           1.15, 0.65     V
 iref                                   10             uA
+input source resistance, per side      0 to 100       ohm
 test clock                             100            MHz
 =====================================  =============  ======
 
@@ -109,6 +110,12 @@ Every row is met. The mismatch samples spread f0 by 1.64% (sigma) at tt,
 run, because its patch no longer applied to the DAC's netlist, and the patch
 was rewritten after it (section 1 of the README). A second clean-clone run
 on commit ce1ce6e caught all four faults and gave the same figures.
+
+The comparator delay is taken for a step from 100 mV short of the trip point
+(read on a slow ramp) to 10 mV beyond it, through 500 ohm per side, from the
+moment the input crosses the trip point to ``pwm`` at half supply. A step
+from further away, such as from the centre of the hysteresis, takes longer
+and misses the 3 ns limit at ss_hot.
 
 5 Typical characteristics
 =========================
@@ -181,11 +188,13 @@ through at most 100 ohm per side.
 7. Drop ``start``, drive inp - inn to -0.3 V, and repeat steps 4 to 6.
 
 A good part reads a duty of 1/2 within the pass window in both windows, and
-it passes only when both windows pass. A series gate that stays closed, or a
-shunt gate that stays open, lets the driven source reach the integrator and
-moves the duty out of the window in at least one of them. A single window
-spanning both polarities would average such a duty back to 50%, which is why
-each polarity is counted from its own ``start``.
+it passes only when both windows pass. A series gate that stays closed lets
+the driven source reach the integrator and moves the duty out of the window
+in at least one of them. A single window spanning both polarities would
+average such a duty back to 50%, which is why each polarity is counted from
+its own ``start``. A shunt gate that stays open is not caught, because the
+open series gates keep the source away, and it does no harm in normal
+operation, where the shunts are open.
 
 6.2 Controller pins and registers
 ---------------------------------
@@ -213,14 +222,16 @@ A part passes when both registers lie in the window below in both of its
 windows. The limit cycle of a part within the specification runs at 3.5 to
 7 MHz, so ``period_count`` lies within WINDOW times 3.5 MHz / 100 MHz to
 WINDOW times 7 MHz / 100 MHz. The production window of 2048 cycles rounds
-these limits inward (71.68 up to 72, 143.36 down to 143), so that no part
-outside 3.5 to 7 MHz passes. The testmode bench's window of 256 cycles rounds
-them outward (8.96 down to 8, 17.92 up to 18), so that no design inside the
-specification fails on the count's phase, and the bench also holds both
-registers to the counts of the sampled ``pwm`` edges. The duty of a shorted
-part is 1/2, but when the limit cycle lies within a few kHz of 100 MHz / n
-every edge meets the same clock phase, and a window that ends inside a period
-adds up to a quarter of one. The window for ``high_count`` therefore allows
+these limits inward (71.68 up to 72, 143.36 down to 143). Because a window
+can count one edge more or less than WINDOW times f / 100 MHz, depending on
+where the first edge falls, a part within one count outside 3.5 to 7 MHz can
+still pass, and one within one count inside can fail. The testmode bench's
+window of 256 cycles rounds them outward (8.96 down to 8, 17.92 up to 18), so
+that no design inside the specification fails on the count's phase, and the
+bench also holds both registers to the counts of the sampled ``pwm`` edges.
+The duty of a shorted part is 1/2, but when the limit cycle lies within a few
+kHz of 100 MHz / n every edge meets the same clock phase, and a window that
+ends inside a period adds up to a quarter of one. The window for ``high_count`` therefore allows
 one count per counted period and a quarter period besides.
 
 =============  ==========================================  ============  ==========

@@ -304,7 +304,8 @@ run that covers each finding and marks it covered or pending.
        100 ohm, states the expected result and says that production test
        does not screen the offset.
      - Datasheet section 6 (one window at +0.3 V and one at -0.3 V) and the
-       ``testmode`` bench at +0.3 V. Covered.
+       ``testmode`` bench at +0.3 V. Covered for the series gates. A shunt
+       gate that never closes is not caught (datasheet section 6.1).
    * - H3
      - testmode_period_count accepts 8 to 18 counts in 256 cycles, the
        3.5 to 7 MHz window rounded outward, which with one count of phase
