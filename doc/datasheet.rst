@@ -91,6 +91,12 @@ as 1/RC. The four corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and
 C high), ff_cold (1.98 V, -40 C, R and C low) and ss_cold (1.62 V, -40 C, R
 and C high).
 
+Every bench drives ``inp`` and ``inn`` through 100 ohm per side. A source
+resistance adds to Rin, so a lower one raises the duty gain by up to about
+1.2%. Through 1 milliohm per side, a ``signoff sim`` of the linearity bench at
+tt on commit 3e48d18 (drawn blocks extracted) read 0.48% FS for
+transfer_corners, against 0.12% FS through 100 ohm.
+
 4 Electrical characteristics
 ============================
 
@@ -109,7 +115,8 @@ Every row is met. The mismatch samples spread f0 by 1.64% (sigma) at tt,
 1.69% at ss_hot and 1.49% at ff_cold. That run's planted model fault did not
 run, because its patch no longer applied to the DAC's netlist, and the patch
 was rewritten after it (section 1 of the README). A second clean-clone run
-on commit ce1ce6e caught all four faults and gave the same figures.
+on commit ce1ce6e caught all four faults and gave the same figures, and so
+did a third on commit 3e48d18, which changed only documents.
 
 The comparator delay is taken for a step from 100 mV short of the trip point
 (read on a slow ramp) to 10 mV beyond it, through 500 ohm per side, from the

@@ -84,7 +84,10 @@ layout script alike and rebuilds the DAC's layout. On a patched copy,
 clean-clone run on commit ce1ce6e, which holds the rewritten patch and no
 other change to a circuit or bench, passed (15:57 to 16:44 UTC, 48
 minutes on 8 cores): every configuration ended SIGNOFF PASS, all four faults
-were caught, and every figure above was the same.
+were caught, and every figure above was the same. A third clean-clone run on
+commit 3e48d18, which changed only documents, passed in the same way with the
+same figures (2026-12-22, 00:15 to 00:34 UTC, 20 minutes on 8 cores). Its
+clone did not sit beside the locked limits, so that run compared no lock.
 
 The comparator trips at 249 to 305 mV (272 mV at tt) and draws 579 uA at tt,
 and the bias generator with its replica 534 uA. The trip falls where devices
@@ -229,7 +232,9 @@ prints the table of section 1 with `--markdown`.
 ## 5 Simulation time
 
 The specification aims CI at 30 minutes on 8 cores. The run of section 1 took
-40 minutes, so the aim is missed and stands in `signoff/pending`. The table
+40 minutes and the second 48. The third took 20 minutes on an otherwise idle
+machine, while the landed CI run of commit 09ef1dd took 52 minutes. The
+spread is not explained, so the aim stands in `signoff/pending`. The table
 below gives each bench's CPU time in that run.
 
 | bench | configuration | runs | simulated time per run | CPU minutes |
